@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CONFIG := signoff/foyertimer.toml
+SV_MODEL := $(wildcard model/*.sv)
+
+.PHONY: all build typical test signoff clean
+
+all: build test
+
+# Compiles every SystemVerilog source, so a syntax error stops the build.
+build:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/ft_model.vvp $(SV_MODEL)
+
+# The oscillator at the typical corner: frequency, edge and power.
+typical:
+	signoff sim $(CONFIG) osc --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

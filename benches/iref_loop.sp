@@ -1,0 +1,59 @@
+ft_iref loop phase margin, Middlebrook voltage injection across the gate resistor
+
+xdut vdd 0 iref ft_iref
+* NEXT STAGE, FT_TRIM AT CODE 28 INTO A RING DIODE 0.8 V BELOW THE SUPPLY
+xtrim vdd 0 iref tout trim0 trim1 trim2 trim3 trim4 trim5 ft_trim
+vtout vdd tout 0.8
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+rtrim3 trim3 vdd 1k
+rtrim4 trim4 vdd 1k
+rtrim5 trim5 0 1k
+
+Vdd vsup 0 {vdd}
+Rsup vsup vdd 10
+
+* A current source across xrg is the Norton form of a voltage source in series
+* with it, so T = v_inj / v(ng) - 1 with v_inj = 1 A times the resistance of
+* xrg, which is read from an identical resistor at the same corner.
+xrcopy rtest 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Vrtest rtest 0 dc 0.01
+Iinj xdut.nb xdut.ng dc 0 ac 1
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let va_op = v(xdut.va)
+if va_op < 0.1
+  echo error: reference not running at the operating point, va $&va_op V
+  quit 1
+end
+let rgate = 0.01/abs(i(Vrtest))
+set rgate_value = "$&rgate"
+
+* LOOP GAIN
+ac dec 50 1 100meg
+let tloop = $rgate_value/v(xdut.ng) - 1
+let tmag = mag(tloop)
+let tphase = cph(tloop)*180/pi
+let phase_dc = tphase[0]
+let gain_dc = tmag[0]
+if abs(phase_dc) > 20
+  echo error: loop gain not positive at low frequency, phase $&phase_dc deg
+  quit 1
+end
+let fc = -1
+meas ac fc when tmag=1 fall=1
+if fc < 0
+  echo error: loop gain never crosses unity
+  quit 1
+end
+meas ac phase_fc find tphase at=$&fc
+let pm = 180 + phase_fc
+echo loop gain at dc $&gain_dc, crossover $&fc Hz
+echo pm_deg = $&pm
+.endc
+.end

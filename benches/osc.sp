@@ -1,0 +1,56 @@
+foyertimer oscillator at code 28 into a standard-cell load
+.include $ROOT/spice/foyertimer.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY
+vsup vsup 0 {vdd}
+rsup vsup vdd 10
+vload vload 0 {vdd}
+
+* TRIM CODE 28
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+rtrim3 trim3 vdd 1k
+rtrim4 trim4 vdd 1k
+rtrim5 trim5 0 1k
+
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer
+xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
+
+* START STATE, STAGE 0 ON
+.ic v(xdut.xring.n0)={vdd} v(xdut.q0)=0 v(xdut.xring.qb0)={vdd}
+.ic v(xdut.xring.n1)=0 v(xdut.xring.q1)={vdd} v(xdut.xring.qb1)=0
+.ic v(xdut.xring.n2)=0 v(xdut.xring.q2)={vdd} v(xdut.xring.qb2)=0
+
+.control
+set num_threads=1
+save v(clk) v(vsup) i(vsup)
+tran 20n 700u 0 0.1u
+let vmid = v(vsup)[0]/2
+let vlow = v(vsup)[0]*0.1
+let vhigh = v(vsup)[0]*0.9
+
+* PERIOD OVER THREE WHOLE PERIODS AFTER THE FIRST EDGE
+meas tran tstart when v(clk)=$&vmid rise=2
+meas tran tstop when v(clk)=$&vmid rise=5
+let period = (tstop - tstart)/3
+let freq_khz = 1e-3/period
+echo "freq_khz = $&freq_khz"
+
+* EDGES AT THE LOAD
+meas tran trise trig v(clk) val=$&vlow rise=3 targ v(clk) val=$&vhigh rise=3
+meas tran tfall trig v(clk) val=$&vhigh fall=3 targ v(clk) val=$&vlow fall=3
+let edge = trise
+if tfall > trise
+  let edge = tfall
+end
+let edge_ns = 1e9*edge
+echo "edge_ns = $&edge_ns"
+
+* SUPPLY POWER OVER THE SAME WHOLE PERIODS
+meas tran isup avg i(vsup) from=$&tstart to=$&tstop
+let total_nw = -isup*v(vsup)[0]*1e9
+echo "total_nw = $&total_nw"
+.endc
+.end

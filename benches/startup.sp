@@ -1,0 +1,40 @@
+foyertimer start-up from a 100 us supply ramp, against a copy started with one stage on
+.include $ROOT/spice/foyertimer.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* RAMPED PART, EVERY NODE FROM ZERO
+vsup vsup 0 pwl(0 0 100u {vdd})
+rsup vsup vdd 10
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 vdd 1k
+rtrim3 trim3 vdd 1k
+rtrim4 trim4 vdd 1k
+rtrim5 trim5 0 1k
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer
+xload clk 0 0 vsup vsup clkb sky130_fd_sc_hd__inv_1
+
+* REFERENCE PART, SETTLED WITH STAGE 0 ON
+vsupref vsupref 0 {vdd}
+rsupref vsupref vddref 10
+rtrimref0 trimref0 0 1k
+rtrimref1 trimref1 0 1k
+rtrimref2 trimref2 vddref 1k
+rtrimref3 trimref3 vddref 1k
+rtrimref4 trimref4 vddref 1k
+rtrimref5 trimref5 0 1k
+xref vddref 0 trimref0 trimref1 trimref2 trimref3 trimref4 trimref5 clkref foyertimer
+xloadref clkref 0 0 vsupref vsupref clkrefb sky130_fd_sc_hd__inv_1
+.ic v(xref.xring.n0)={vdd} v(xref.q0)=0 v(xref.xring.qb0)={vdd}
+.ic v(xref.xring.n1)=0 v(xref.xring.q1)={vdd} v(xref.xring.qb1)=0
+.ic v(xref.xring.n2)=0 v(xref.xring.q2)={vdd} v(xref.xring.qb2)=0
+
+.control
+set num_threads=1
+save v(clk) v(clkref) v(vsupref)
+tran 100n 3m 0 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(clk) v(clkref) v(vsupref)
+.endc
+.end

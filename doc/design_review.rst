@@ -1,0 +1,60 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it: headroom, range, start-up and
+stability at the worst corner, the budgets, and the wake counter's sequences. Each row below is
+a fault that was shown, what we changed, and the run or test that covers it now.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The mismatch budget used a PMOS matching constant three times too small. With 40 to 50 um2
+       mirror devices the frequency sigma is 3 to 3.7 %, and three sigma exceeds the trim's reach.
+     - blocks the design
+     - Mirrors sized from 5.856 mV um (PMOS) and 3.356 mV um (NMOS), with the sigma budget cut
+       further by the second review below.
+     - freq_sigma, goal trim_cover_pct
+   * - Vtrip rises by n UT per e-fold of Ileg/C, so a T0 + K/r fit through codes 0 and 63 reads
+       about 0.4 % short at code 28.
+     - misses a row
+     - Two fits: codes 0 and 63 give a first code c, then c - 4 and c + 4 set the fit and the code.
+     - char (trim_freq), model_trim once the timed model exists
+   * - With the trip compression and the flip delay, the trim reaches only 2 to 3.5 % past the
+       passive corners, and about 0.5 % at the crossings.
+     - misses the coverage goal
+     - Sigma budget cut, flip delay held under 1 % of the period, crossings listed.
+     - trim_reach_low, trim_reach_high, goal trim_cover_pct, crossings (pending)
+   * - The resistor's -2470 ppm/K balances only near Vgs1 = 0.30 V with Vtrip about 0.12 V above
+       it. Devices of unequal width shift apart at ss and ff.
+     - misses a row
+     - Reference device near 0.30 V, trip device of the same width.
+     - temp_dev
+   * - The thyristor PMOS leaks into the charging node at ff, 70 C and 1.98 V, which makes the
+       frequency 6 to 12 % fast when hot.
+     - misses a row
+     - The PMOS is long, and its leakage share of Ileg is printed.
+     - own row leak (char.leak_pct at most 0.5 %)
+   * - ngspice drops the resistor's temperature coefficient, so every plain deck runs R up to 11 %
+       off silicon.
+     - costs margin
+     - The reference resistor's length is scaled by xhigh_tc, set by every corner and by char at
+       each of its temperatures.
+     - tests/test_xhigh_tc.py, startup, iref_start
+   * - Mirror gates of 10 to 20 pF slew for 1 to 3 ms at 10 nA.
+     - misses a row
+     - ft_iref boosts the gate lines during start-up and releases the boost once its current is
+       established.
+     - startup, iref_start
+   * - An 8 kHz synchroniser misses short strobes, an interval lowered below the count waits for
+       a wrap, and a binary count read from another clock can tear.
+     - loses wake-ups
+     - Level inputs, running status, capture on the synchronised rise of en, Gray count.
+     - counter_bench (the counter is not built yet)

@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what we changed. Figures are from schematic runs.
+
+Simulator and kit
+-----------------
+
+Junction gmin at nanoamp levels
+   The ft_trim output moved 1.3 %/V with its drain voltage although the cascode held the
+   bottom device's drain to 0.3 mV. ngspice puts gmin (1e-12 S by default) across every
+   junction, and with m=70 that is tens of picoamps that follow the drain. The configuration
+   sets gmin=1e-15, after which the same leg moves 0.03 %/V.
+
+m copies share one mismatch draw
+   The first 30-sample run gave 2.6 % frequency sigma against a 0.65 % budget. The kit divides
+   the threshold draw by sqrt(l w mult), where mult is its own subcircuit parameter, and an
+   instance's m leaves mult at 1. A W 1 L 20 pair with m=100 matched no better than a single
+   unit (3.9 % against 0.31 % with mult=100). Every kit instance with m=N now also carries
+   mult=N.
+
+False operating point in res_xhigh_po
+   One mismatch sample of the whole circuit converged with the reference resistor's inner
+   nodes at up to 5e14 V, and the ring never started. The body of res_xhigh_po is a resistor
+   whose value depends on its own voltage. The configuration sets rshunt=1e12, under 2 pA a
+   node, which removes that solution.
+
+Compatibility mode
+   Development decks run without the kit's HSPICE compatibility mode (ngbehavior=hsa, which
+   the sign-off runs use) showed a ring supply slope five times smaller, because junction
+   areas and perimeters are not scaled the same way. Every figure is now taken under the same
+   .spiceinit as the sign-off runs.
+
+Trapezoidal ringing
+   Held trigger nodes and the 35 pF trim line rang under the trapezoidal method, moving the trip
+   by microseconds. All runs use Gear with reltol 1e-4, and transients of the ring use a
+   maximum step of 0.1 us (0.2 us scatters the period by 0.3 %).
+
+ft_ring
+-------
+
+Mirror ratio
+   A diode of three units against one per leg gave a ratio of 1/3, and a diode built from
+   series-parallel leg units ran 17 % off 1:1, because stacks in the diode alone do not match
+   the legs. The diode and every leg are now the same two-unit self-cascode element.
+
+Trip too close to Vgs1
+   With a W 10 L 1 trip device and only device capacitance on q, Vtrip sat 20 mV above Vgs1 and
+   Vtrip/Vgs1 did not move with temperature. The trip device is W 10 L 4 with a 0.5 pF MIM on q,
+   which puts Vtrip about 0.14 V above Vgs1.
+
+Slow flip
+   A long thyristor PMOS (W 1 L 10) took 0.9 to 1.6 us a flip. Its leakage is junction-limited
+   from L 0.5 up, so it is W 2 L 0.5.
+
+Supply slope from the leg cascodes
+   The char run at ss gave 3.3 %/V. The legs' W 40 cascode devices put about 50 fF of drain
+   junction on each trigger node, biased from the supply, so the charged capacitance fell as
+   VDD rose (0.47 % from 1.8 to 1.98 V on an ideal current). The cascode halves are W 8 L 0.3,
+   and the ring's own slope on an ideal current is about 0.02 %/V at ss.
+
+ft_schmitt
+----------
+
+Output leakage and crowbar
+   Minimum-length buffer devices leaked 21 to 63 nA at ff and 70 C, and short trigger devices
+   drew 5.9 nA of crowbar at tt while q0 droops. The buffer is at L 0.3 and the trigger devices
+   at L 4 and L 2 (3.1 nA).
+
+ft_iref
+-------
+
+Model bins
+   pfet_01v8 and nfet_01v8 at W 0.42 L 20, and pfet_01v8 at W 7 L 20, fall in bins with a
+   negative Pclm, which is fatal at ss or ff. Those sizes are not used.
+
+Zero-current state at ff and 70 C
+   The narrow start-up detector copies up to 1.5 times the diode current at leakage levels and
+   beat the 16 pA hold-down of the timer node, so the operating point settled at zero current.
+   The hold-down device xmsl is 100 um wide.
+
+Loop measurement
+   Two current injections at nb and va read a loop gain of -1.7 at DC, because every loop
+   passes through nb alone. The gate resistor xrg is a real break point, and the loop bench
+   injects across it.
+
+Benches
+-------
+
+Start state and .ic
+   A node held by .ic takes the whole leg current, so the reset device of a held stage reads
+   zero. The leakage run leaves n1 out of .ic and reads the currents at the first point of a
+   short transient. The operating point can also land in the reference's zero-current state,
+   so every char deck nodesets iref.
+
+Latches in the noise operating point
+   The jitter bench's operating point found all three latches metastable (q at 0.67 V) with
+   nodesets, and the charging stage latched on. Noiseless 1 kOhm resistors now hold the two
+   other stages and the charging stage's q in their states.

@@ -1,0 +1,218 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).absolute().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT / "scripts"))
+import char  # noqa: E402
+import char_measure as measure  # noqa: E402
+
+
+def clock(rises, falls, vdd=1.8, edge=10e-9, end=None):
+    """Piecewise-linear clock with the given rising and falling edge starts, low at time zero."""
+    events = sorted([(time, vdd) for time in rises] + [(time, 0.0) for time in falls])
+    times, values, level = [0.0], [0.0], 0.0
+    for time, target in events:
+        times += [time, time + edge]
+        values += [level, target]
+        level = target
+    times.append(end or events[-1][0] + 10e-6)
+    values.append(level)
+    return times, values
+
+
+# PERIOD MEASUREMENT
+@pytest.mark.parametrize("period", [125e-6, 62.5e-6])
+def test_period_of_a_known_clock(period):
+    rises = [20e-6 + cycle * period for cycle in range(4)]
+    times, values = clock(rises, [rise + 0.3 * period for rise in rises])
+    assert measure.mean_period(times, values, 0.9) == pytest.approx(period, rel=1e-9)
+
+
+def test_crossing_is_interpolated_at_the_level():
+    times, values = clock([10e-6], [20e-6], edge=1e-6)
+    assert measure.rising_crossings(times, values, 0.9) == [pytest.approx(10.5e-6, rel=1e-12)]
+    assert measure.rising_crossings(times, values, 0.45) == [pytest.approx(10.25e-6, rel=1e-12)]
+
+
+def test_falling_edges_give_another_answer():
+    # The high time changes from cycle to cycle, so only rising edges give 125 us.
+    rises = [10e-6, 135e-6, 260e-6]
+    falls = [50e-6, 200e-6, 270e-6]
+    times, values = clock(rises, falls)
+    assert measure.mean_period(times, values, 0.9) == pytest.approx(125e-6, rel=1e-9)
+    inverted = [1.8 - value for value in values]
+    assert measure.mean_period(times, inverted, 0.9) == pytest.approx(110e-6, rel=1e-9)
+
+
+def test_too_few_edges_fail():
+    times, values = clock([10e-6, 135e-6], [50e-6, 175e-6])
+    with pytest.raises(measure.MeasureError, match="2 rising edges, 3 needed"):
+        measure.mean_period(times, values, 0.9)
+    times, values = clock([10e-6, 135e-6, 260e-6], [50e-6, 175e-6, 300e-6])
+    assert measure.mean_period(times, values, 0.9) == pytest.approx(125e-6, rel=1e-9)
+
+
+def test_waveform_file_case():
+    times, values = measure.read_waveform(CASES / "clk_125us_duty25.txt")
+    assert measure.mean_period(times, values, 0.9) == pytest.approx(125e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "time v(clk)\n", "v(clk) time\n0 0\n1 1\n", "time v(clk)\n0 0\n1e-6 nan\n",
+                                  "time v(clk)\n0 0\n2e-6 1\n1e-6 0\n", "time v(clk) v(n0)\n0 0 0\n1 1 1\n"])
+def test_garbled_waveform_fails(tmp_path, text):
+    path = tmp_path / "clk.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveform(path)
+
+
+def test_garbled_waveform_case_and_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="line 7"):
+        measure.read_waveform(CASES / "clk_garbled.txt")
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.read_waveform(tmp_path / "absent.txt")
+
+
+# WORST CASES
+SUPPLIES = (1.62, 1.8, 1.98)
+TEMPS = (0, 27, 70)
+
+
+def table(changes):
+    frequency = {(vdd, temp): 8.0 for vdd in SUPPLIES for temp in TEMPS}
+    frequency.update(changes)
+    return frequency
+
+
+def test_supply_slope_picks_the_worst_half():
+    # -2 %/V over the low half at 0 C against +5 %/V over the high half at 70 C, then swapped
+    low_half = {(1.62, 0): 8.0 * (1 + 0.02 * 0.18)}
+    high_half = {(1.98, 70): 8.0 * (1 + 0.05 * 0.18)}
+    frequency = table(low_half | high_half)
+    assert measure.supply_slope_pct_per_v(frequency, SUPPLIES, 1.8, TEMPS) == pytest.approx(5.0)
+    frequency = table({(1.62, 70): 8.0 * (1 + 0.05 * 0.18), (1.98, 0): 8.0 * (1 + 0.02 * 0.18)})
+    assert measure.supply_slope_pct_per_v(frequency, SUPPLIES, 1.8, TEMPS) == pytest.approx(5.0)
+
+
+def test_supply_slope_is_relative_to_the_nominal_supply():
+    frequency = table({(1.8, 27): 4.0, (1.98, 27): 4.0 * (1 + 0.03 * 0.18), (1.62, 27): 4.0})
+    assert measure.supply_slope_pct_per_v(frequency, SUPPLIES, 1.8, TEMPS) == pytest.approx(3.0)
+
+
+def test_temp_dev_picks_the_largest_magnitude():
+    for high, low in ((1.03, 0.95), (1.05, 0.97)):
+        frequency = table({(1.62, 0): 8.0 * high, (1.98, 70): 8.0 * low})
+        assert measure.temp_dev_pct(frequency, (1.8, 27)) == pytest.approx(5.0)
+        reordered = dict(reversed(list(frequency.items())))
+        assert measure.temp_dev_pct(reordered, (1.8, 27)) == pytest.approx(5.0)
+
+
+def test_reach_signs():
+    assert measure.reach_low_pct(7.0, 8.0) == pytest.approx(12.5)
+    assert measure.reach_high_pct(9.0, 8.0) == pytest.approx(12.5)
+    assert measure.reach_low_pct(8.4, 8.0) == pytest.approx(-5.0)
+    assert measure.reach_high_pct(7.6, 8.0) == pytest.approx(-5.0)
+
+
+# RESISTOR TEMPERATURE FACTOR
+@pytest.mark.parametrize("temp, res, factor", [(27, "typ", 0.99507), (27, "nom", 0.99507),
+                                               (0, "high", 1.06719), (70, "low", 0.90107)])
+def test_xhigh_tc(temp, res, factor):
+    assert measure.xhigh_tc(temp, res) == pytest.approx(factor, abs=5e-6)
+
+
+def test_xhigh_tc_unknown_corner_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.xhigh_tc(27, "fast")
+
+
+# CORNER OVERRIDES IN NGSPICE
+def override_deck(tmp_path, lines):
+    deck = tmp_path / "override.sp"
+    deck.write_text(f"""override test
+.include {CASES / 'override_header.spice'}
+.include {CASES / 'override_cell.spice'}
+{lines}
+Vsupply supply 0 {{vdd}}
+Xscaled supply 0 scaled
+Btemp probe 0 V=temper
+Rprobe probe 0 1k
+.control
+set num_threads=1
+op
+print v(supply) v(probe) @r.xscaled.r1[resistance]
+print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
+.endc
+.end
+""")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)}, timeout=60)
+    text = done.stdout + done.stderr
+    values = {name.lower(): float(value) for name, value in re.findall(r"^(\S+) = (\S+)", text, re.M)}
+    return text, values
+
+
+def test_later_lines_override_the_header(tmp_path):
+    text, values = override_deck(tmp_path, char.overrides(1.8, 27, 0.99507))
+    assert values["v(supply)"] == pytest.approx(1.8)
+    assert values["v(probe)"] == pytest.approx(27)
+    assert values["@r.xscaled.r1[resistance]"] == pytest.approx(995.07)
+    char.check_conditions("override", text, 1.8, 27, "typ")
+
+
+def test_header_values_are_caught(tmp_path):
+    text, values = override_deck(tmp_path, "Rcheck_xhigh check_xhigh 0 {xhigh_tc}\nRcheck_vdd check_vdd 0 {vdd}")
+    assert values["v(probe)"] == pytest.approx(70)
+    with pytest.raises(char.CharError, match="not 27 C"):
+        char.check_conditions("header", text, 1.8, 27, "typ")
+    with pytest.raises(char.CharError, match="xhigh_tc"):
+        char.check_conditions("header", text, 1.98, 70, "typ")
+
+
+def test_option_temp_does_not_override(tmp_path):
+    text, values = override_deck(tmp_path, ".option temp=27")
+    assert values["v(probe)"] == pytest.approx(70)
+
+
+# COMMAND FAILURES
+def run_command(environment):
+    keep = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "char.py")], capture_output=True, text=True,
+                          env=keep | environment, cwd=ROOT, timeout=60)
+
+
+def assert_failed_quietly(done):
+    assert done.returncode != 0
+    assert done.stdout == ""
+    # signoff reads 'name = value' lines on either stream as figures
+    assert not re.search(r"^\s*\w+\s*=", done.stderr, re.M)
+
+
+def test_command_fails_without_its_environment():
+    done = run_command({})
+    assert_failed_quietly(done)
+    assert "SIGNOFF_HEADER" in done.stderr
+
+
+def test_command_fails_on_a_missing_header(tmp_path):
+    done = run_command({"SIGNOFF_HEADER": str(tmp_path / "absent.spice"), "SIGNOFF_NETLIST": str(tmp_path),
+                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RES": "typ"})
+    assert_failed_quietly(done)
+    assert "missing file" in done.stderr
+
+
+def test_command_fails_on_an_unknown_resistor_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    done = run_command({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header),
+                        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RES": "fast"})
+    assert_failed_quietly(done)
+    assert "unknown resistor corner" in done.stderr
