@@ -13,7 +13,7 @@ build:
 
 # The oscillator at the typical corner: frequency, edge and power.
 typical:
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

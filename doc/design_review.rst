@@ -58,3 +58,45 @@ First review
      - loses wake-ups
      - Level inputs, running status, capture on the synchronised rise of en, Gray count.
      - counter_bench (the counter is not built yet)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A ring that powers up in the symmetric mode runs at three times the frequency, and a
+       start-up row that compares with its own last period passes it.
+     - ships a wrong part
+     - The start-up bench ramps every node from zero and compares the ramped ring's period with
+       a copy at the same corner and code started with one stage on. A deliberate 4 % smaller
+       capacitor in stage 0 leaves the symmetric mode.
+     - startup, own row startup_mode
+   * - A level irq_clr that acts on the edge of a new match loses that wake-up, and at interval 0
+       irq never reads low, so software waits forever.
+     - loses wake-ups
+     - irq clears once on the synchronised rise of irq_clr, a coincident match keeps it set, and
+       an acknowledge output follows the synchronised request.
+     - counter_bench (the counter is not built yet; the rule is on the pending list)
+   * - running rises one clock before interval is captured, so a write made on seeing it can be
+       captured instead, or torn.
+     - loses wake-ups
+     - running is set by the edge that captures interval.
+     - counter_bench (not built yet)
+   * - A reload from 7999 to 0 changes three Gray bits at once, so a read from another clock can
+       decode to 8191 or 63.
+     - wrong reads
+     - count_gray is registered, and readers sample until two reads agree.
+     - counter_bench (not built yet)
+   * - The trim reaches about 2 % past the passive corners at either end, while a 1.0 % sigma
+       needs 3 %.
+     - misses the coverage goal
+     - The mirrors are sized for 0.65 % in all. The schematic gives 0.53 % over 30 samples and a
+       coverage of 2.9 % beyond three sigma. The reference's boost slews the larger gate lines
+       (12.4 pF on the ft_ring line), and start-up is 0.75 ms at worst.
+     - freq_sigma, goal trim_cover_pct, startup
