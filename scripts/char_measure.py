@@ -1,5 +1,3 @@
-import math
-
 from waveform import WaveformError, crossings, read_table
 
 # res_xhigh_po sheet resistance by corner (ohm/sq)
