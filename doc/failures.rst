@@ -10,7 +10,7 @@ Junction gmin at nanoamp levels
    The ft_trim output moved 1.3 %/V with its drain voltage although the cascode held the
    bottom device's drain to 0.3 mV. ngspice puts gmin (1e-12 S by default) across every
    junction, and with m=70 that is tens of picoamps that follow the drain. The configuration
-   sets gmin=1e-15, after which the same leg moves 0.03 %/V.
+   sets gmin=1e-15, after which the leg as built moves about 0.3 %/V over 0.5 to 0.9 V.
 
 m copies share one mismatch draw
    The first 30-sample run gave 2.6 % frequency sigma against a 0.65 % budget. The kit divides

@@ -47,7 +47,7 @@ process corner at 1.8 V and 27 C and sweeps 1.62 to 1.98 V and 0 to 70 C itself.
 | Trim coverage of corners plus three sigma | at least 0 | 2.91 | all |
 | Total supply power | at most 500 nW (stretch 250) | 243.9 nW | tt |
 | Start-up from a 100 us supply ramp | at most 2 ms | 0.748 ms | ss_cold |
-| Settled period after power-up over a one-stage-on start | 0.95 to 1.05 | 1.0003 | ff_hot |
+| Settled period after power-up over a one-stage-on start | 0.95 to 1.05 | 1.0003 | tt |
 | Reference start from zero current, to 95 % | at most 500 us | 435 us | ff_hot |
 | Reference loop phase margin | at least 45 deg | 71.8 deg | tt |
 | Thyristor PMOS leakage into the charging node, 70 C, 1.98 V | at most 0.5 % of Ileg | 4.2e-5 % | ff_hot |
