@@ -97,6 +97,6 @@ Second review
        needs 3 %.
      - misses the coverage goal
      - The mirrors are sized for 0.65 % in all. The schematic gives 0.53 % over 30 samples and a
-       coverage of 2.9 % beyond three sigma. The reference's boost slews the larger gate lines
-       (12.4 pF on the ft_ring line), and start-up is 0.75 ms at worst.
+       coverage of 2.9 % beyond three sigma. The reference's boost slews the gate lines, and
+       start-up is 0.75 ms at worst.
      - freq_sigma, goal trim_cover_pct, startup
