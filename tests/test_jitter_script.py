@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from jitter_estimate import figure
 from signals import write_table
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "jitter_estimate.py"
@@ -23,10 +24,6 @@ def write_run(folder, resistor_share, log=None):
     write_table(folder / "jitter_rcheck.txt", ["frequency", "onoise_spectrum"], [[10, 100], [level, level]])
     (folder / "run.log").write_text(log if log is not None else
                                     "ileg_na = 9.8\nrcheck_mohm = 0.737\nrref_mohm = 30.6\n")
-
-
-def figure(output, name):
-    return float(output.split(f"{name} = ")[1].split()[0])
 
 
 def test_noisy_resistor_is_not_added(tmp_path):
