@@ -27,7 +27,6 @@ xmpl2b ml2 iin vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=16.5 ad=11.6 as=11.6 pd=80
 xmplc2a n2 iin ml2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmplc2b n2 iin ml2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-cwiin iin vss 20f $ wire load, mirror gate line
 
 * STAGE 0 (reset by stage 2)
 xmnt0 q0 n0 sn0 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference width, L sets trip density
@@ -40,8 +39,6 @@ xmpi0 qb0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1
 xmni0 qb0 q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc0 n0 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.1 $ 4 % short of stages 1 and 2 to leave the symmetric mode
 xcq0 q0 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ charge on q sets the trip density
-cwq0 q0 vss 3f $ wire load
-cwqb0 qb0 vss 3f $ wire load
 
 * STAGE 1 (reset by stage 0)
 xmnt1 q1 n1 sn1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -54,8 +51,6 @@ xmpi1 qb1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1
 xmni1 qb1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 xcq1 q1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-cwq1 q1 vss 3f $ wire load
-cwqb1 qb1 vss 3f $ wire load
 
 * STAGE 2 (reset by stage 1)
 xmnt2 q2 n2 sn2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -68,7 +63,5 @@ xmpi2 qb2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1
 xmni2 qb2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 xcq2 q2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-cwq2 q2 vss 3f $ wire load
-cwqb2 qb2 vss 3f $ wire load
 
 .ends ft_ring

@@ -1,0 +1,413 @@
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44),
+}
+PIN = {"met1": (68, 16), "met2": (69, 16)}
+TEXT = {"met1": (68, 5), "met2": (69, 5)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ft_ring")
+
+
+def dbu(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(layer, x0, y0, x1, y1):
+    box = db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+
+
+def cuts(layer, x0, y0, x1, y1, size, pitch):
+    """Square cuts centred in the box where cuts may sit."""
+    size_d, pitch_d = dbu(size), dbu(pitch)
+    origin = []
+    for low, high in ((dbu(x0), dbu(x1)), (dbu(y0), dbu(y1))):
+        count = max(1, (high - low - size_d) // pitch_d + 1)
+        slack = high - low - size_d - (count - 1) * pitch_d
+        origin.append([low + slack // 10 * 5 + i * pitch_d for i in range(count)])
+    shapes = top.shapes(layout.layer(*LAYERS[layer]))
+    for x in origin[0]:
+        for y in origin[1]:
+            shapes.insert(db.Box(x, y, x + size_d, y + size_d))
+
+
+def square(layer, x, y, half):
+    rect(layer, x - half, y - half, x + half, y + half)
+
+
+def label(net, layer, x, y, port=False):
+    purpose = PIN[layer] if port else TEXT[layer]
+    shapes = top.shapes(layout.layer(*purpose))
+    shapes.insert(db.Text(net, db.Trans(db.Vector(dbu(x), dbu(y)))))
+    if port:
+        square_pin = db.Box(dbu(x - 0.1), dbu(y - 0.1), dbu(x + 0.1), dbu(y + 0.1))
+        shapes.insert(square_pin)
+
+
+# VIAS, each with landing pads on both metals
+
+def via1(x, y):
+    square("via", x, y, 0.075)
+    square("met1", x, y, 0.16)
+    square("met2", x, y, 0.16)
+
+
+def via2(x, y):
+    square("via2", x, y, 0.1)
+    square("met2", x, y, 0.185)
+    square("met3", x, y, 0.25)
+
+
+def via3(x, y):
+    square("via3", x, y, 0.1)
+    square("met3", x, y, 0.25)
+    square("met4", x, y, 0.25)
+
+
+def poly_contact(x, y):
+    """Licon, li, mcon and a met1 pad centred on a poly pad."""
+    square("licon", x, y, 0.085)
+    square("npc", x, y, 0.185)
+    square("li", x, y, 0.165)
+    square("mcon", x, y, 0.085)
+    square("met1", x, y, 0.16)
+
+
+# TRANSISTOR STRIPS
+# A strip is one diffusion with its gates across it, written left to right as
+# source/drain nets and (gate net, L) pairs. Gate pads sit on one side, 0.2 um
+# off the diffusion so that no widened poly touches it.
+
+def strip(x, y, width, parts, kind, head_side, sd=0.45, heads=None, bar=False):
+    implant = "psdm" if kind == "p" else "nsdm"
+    length = sum(sd if isinstance(part, str) else part[1] for part in parts)
+    rect("diff", x, y, x + length, y + width)
+    rect(implant, x - 0.125, y - 0.125, x + length + 0.125, y + width + 0.125)
+
+    edge = y + width if head_side > 0 else y
+    pad_near = edge + 0.2 * head_side
+    pad_far = edge + 0.63 * head_side
+    contact_y = edge + 0.415 * head_side
+    far_end = y - 0.2 if head_side > 0 else y + width + 0.2
+
+    columns, gates = [], []
+    cursor = x
+    for part in parts:
+        if isinstance(part, str):
+            centre = cursor + sd / 2
+            columns.append(centre)
+            contact_column(centre, y, y + width)
+            cursor += sd
+        else:
+            gates.append((cursor, cursor + part[1]))
+            rect("poly", cursor, far_end, cursor + part[1], pad_far)
+            cursor += part[1]
+
+    if bar:
+        rect("poly", gates[0][0] - 0.085, pad_near, gates[-1][1] + 0.085, pad_far)
+        poly_contact(columns[len(columns) // 2], contact_y)
+    else:
+        for index, (low, high) in enumerate(gates):
+            centre = (heads or {}).get(index, (low + high) / 2)
+            if high - low < 0.47:
+                rect("poly", centre - 0.235, pad_near, centre + 0.235, pad_far)
+            poly_contact(centre, contact_y)
+    return columns, gates, contact_y
+
+
+def contact_column(centre, y0, y1):
+    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.4 + 1e-6) + 1)
+    span = (count - 1) * 0.4 + 0.17
+    start = y0 + (y1 - y0 - span) / 2
+    start = round(start * 200) / 200
+    cuts("licon", centre - 0.085, start, centre + 0.085, start + span, 0.17, 0.4)
+    cuts("mcon", centre - 0.085, start, centre + 0.085, start + span, 0.17, 0.4)
+    rect("li", centre - 0.115, start - 0.08, centre + 0.115, start + span + 0.08)
+    rect("met1", centre - 0.145, start - 0.06, centre + 0.145, start + span + 0.06)
+
+
+def wire1(x, y0, y1):
+    rect("met1", x - 0.145, y0, x + 0.145, y1)
+
+
+def stub(x, y_from, track_y):
+    """Met1 from a column or pad down or up to a met2 track, with its via."""
+    wire1(x, min(y_from, track_y - 0.2), max(y_from, track_y + 0.2))
+    via1(x, track_y)
+
+
+# TAPS
+
+def tap_rail(x0, x1, y, kind, rail=True):
+    """Tap strip 0.4 um tall at y, li over it, and a met1 rail when asked."""
+    implant = "nsdm" if kind == "n" else "psdm"
+    rect("tap", x0, y, x1, y + 0.4)
+    rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.525)
+    cuts("licon", x0 + 0.12, y + 0.115, x1 - 0.12, y + 0.285, 0.17, 0.5)
+    rect("li", x0 - 0.2, y + 0.035, x1 + 0.2, y + 0.365)
+    if rail:
+        cuts("mcon", x0 + 0.12, y + 0.115, x1 - 0.12, y + 0.285, 0.17, 0.5)
+        rect("met1", x0 - 0.2, y - 0.2, x1 + 0.2, y + 0.6)
+
+
+# MIM CAPACITOR
+# Bottom plate on met3 (vss), top plate capm with a via3 field to met4. Met4 is
+# kept 0.6 um inside capm so that its fringe lands on its own plate, not on vss.
+
+def mim(x0, y0, width, length):
+    rect("capm", x0, y0, x0 + width, y0 + length)
+    rect("met3", x0 - 0.3, y0 - 0.3, x0 + width + 0.3, y0 + length + 0.3)
+    rect("met4", x0 + 0.6, y0 + 0.6, x0 + width - 0.6, y0 + length - 0.6)
+    cuts("via3", x0 + 0.8, y0 + 0.8, x0 + width - 0.8, y0 + length - 0.8, 0.2, 2.0)
+
+
+def plate_to_vss(x0, x1, y_plate):
+    """Met3 tongue from a bottom plate down to the vss rail."""
+    rect("met3", x0, 0.0, x1, y_plate)
+    rect("met2", x0, 0.05, x1, 0.75)
+    square("via", x0 + 0.25, 0.4, 0.075)
+    square("via2", x1 - 0.25, 0.4, 0.1)
+
+
+# FLOOR PLAN
+# Stage row from y 0 (vss rail) to 31.2 (vdd rail), mirror array above it.
+# Stage-row channel: met2 tracks q0 q1 q2 qb0 qb1 qb2 bus every stage, and
+# each stage has its own short n segment above them.
+
+VSS_RAIL = 0.0
+NMOS_TOP = 12.0
+BUS_Y = {"q0": 13.4, "q1": 14.2, "q2": 15.0, "qb0": 15.8, "qb1": 16.6, "qb2": 17.4}
+N_Y = 18.4
+PMOS_Y = 20.0
+STRAP_Y = 29.05
+IIN_Y = 29.8
+VDD_TAP_Y = 30.6
+
+ARRAY_X = 6.0
+ROW_B_Y = 32.0
+ROW_T_Y = 54.4
+UNIT_W = 20.0
+UNIT_L = 16.5
+ARRAY_SD = 0.6
+TRACK_OFFSET = {"md": 4.0, "ml0": 8.0, "ml1": 12.0, "ml2": 16.0}
+MIDDLE_TAP_Y = 53.0
+TOP_TAP_Y = 75.0
+
+LEFT_EDGE = 2.0
+RIGHT_EDGE = ARRAY_X + 10 * UNIT_L + 11 * ARRAY_SD + 4.6
+
+DIODE_X = 22.0
+STAGE_X = (28.0, 72.0, 116.0)
+BUS_X = (26.5, 160.5)
+
+# Unit order, dummies at both ends. D is the diode, A B C are legs 0 1 2.
+# Upper row:  dummy A B D C dummy
+# Lower row:  dummy C D B A dummy   (the upper row turned by 180 degrees)
+UPPER = ["ml0", "ml1", "md", "ml2"]
+LOWER = UPPER[::-1]
+
+
+def cascode(x0, outer, centre, centre_up):
+    """Two W 8 L 0.3 halves sharing the centre drain, gates joined by a poly bar
+    on top. The outer sources meet on a met1 strap with a landing for a met3
+    drop at its left; the gate goes up on met2 to the iin track."""
+    parts = [outer, ("iin", 0.3), centre, ("iin", 0.3), outer]
+    columns, gates, contact_y = strip(x0, PMOS_Y, 8.0, parts, "p", +1, bar=True)
+    top_of_column = PMOS_Y + 8.0 - 0.075
+    for x in (columns[0], columns[2]):
+        wire1(x, top_of_column, STRAP_Y + 0.15)
+    rect("met1", x0 - 1.4, STRAP_Y - 0.15, columns[2] + 0.145, STRAP_Y + 0.15)
+    rect("met2", x0 - 1.4, STRAP_Y - 0.25, x0 - 0.5, STRAP_Y + 0.25)
+    square("via", x0 - 0.75, STRAP_Y, 0.075)
+    square("via2", x0 - 1.15, STRAP_Y, 0.1)
+    square("met3", x0 - 1.15, STRAP_Y, 0.25)
+    square("via", columns[1], contact_y, 0.075)
+    rect("met2", columns[1] - 0.2, contact_y - 0.2, columns[1] + 0.2, IIN_Y + 0.2)
+    if centre_up:
+        wire1(columns[1], top_of_column, contact_y)
+    return columns, x0 - 1.15
+
+
+def stage(k, x0, n_cap_length):
+    q, qb = f"q{k}", f"qb{k}"
+    q_prev, qb_prev = f"q{(k + 2) % 3}", f"qb{(k + 2) % 3}"
+    n, sn, sp, ml = f"n{k}", f"sn{k}", f"sp{k}", f"ml{k}"
+
+    def track(net):
+        return N_Y if net == n else BUS_Y[net]
+
+    # NMOS, tops aligned under the channel
+    head = NMOS_TOP + 0.415
+    cols, _, _ = strip(x0 + 1.0, NMOS_TOP - 10.0, 10.0, [q, (n, 4.0), sn], "n", +1,
+                       heads={0: x0 + 5.0})
+    stub(cols[0], NMOS_TOP - 0.1, track(q))
+    stub(x0 + 5.0, head, track(n))
+    mnt_sn = cols[1]
+    cols, _, _ = strip(x0 + 7.0, NMOS_TOP - 4.0, 4.0, [sn, (q_prev, 0.5), "vss"], "n", +1)
+    stub(cols[0] + 0.475, head, track(q_prev))
+    wire1(cols[1], VSS_RAIL + 0.4, NMOS_TOP - 0.1)
+    rect("met1", mnt_sn - 0.145, 8.45, cols[0] + 0.145, 8.75)
+    label(sn, "met1", (mnt_sn + cols[0]) / 2, 8.6)
+    cols, _, _ = strip(x0 + 10.5, NMOS_TOP - 0.42, 0.42, [n, (qb_prev, 4.0), "vss", (q, 2.0), qb],
+                       "n", +1, heads={0: x0 + 12.5, 1: x0 + 16.4})
+    stub(cols[0], NMOS_TOP - 0.1, track(n))
+    stub(x0 + 12.5, head, track(qb_prev))
+    wire1(cols[1], VSS_RAIL + 0.4, NMOS_TOP - 0.1)
+    stub(x0 + 16.4, head, track(q))
+    stub(cols[2], NMOS_TOP - 0.1, track(qb))
+
+    # PMOS, bottoms aligned over the channel
+    head = PMOS_Y - 0.415
+    cols, _, _ = strip(x0 + 1.9, PMOS_Y, 2.0, [n, (q, 0.5), sp, (qb_prev, 0.5), "vdd"], "p", -1)
+    stub(cols[0], PMOS_Y + 0.1, track(n))
+    stub(x0 + 2.6, head, track(q))
+    stub(x0 + 3.55, head, track(qb_prev))
+    wire1(cols[2], PMOS_Y + 1.9, VDD_TAP_Y)
+    label(sp, "met1", cols[1], PMOS_Y + 1.0)
+    cols, _, _ = strip(x0 + 5.5, PMOS_Y, 0.42, [q, (q_prev, 1.0), "vdd", (q, 2.0), qb], "p", -1)
+    stub(cols[0], PMOS_Y + 0.1, track(q))
+    stub(x0 + 6.45, head, track(q_prev))
+    wire1(cols[1], PMOS_Y + 0.3, VDD_TAP_Y)
+    stub(x0 + 8.4, head, track(q))
+    stub(cols[2], PMOS_Y + 0.1, track(qb))
+
+    # cascode pair beside the stage, ml comes down from the array
+    cols, drop_x = cascode(x0 + 19.0, ml, n, centre_up=False)
+    stub(cols[1], PMOS_Y + 0.1, track(n))
+
+    # n segment
+    rect("met2", x0 + 1.7, N_Y - 0.2, x0 + 20.4, N_Y + 0.2)
+    label(n, "met2", x0 + 11.0, N_Y)
+
+    # capacitors, q on the left over the devices, n on the right
+    mim(x0 + 1.0, 11.4, 16.0, 16.0)
+    plate_to_vss(x0 + 0.7, x0 + 1.7, 11.1)
+    mim(x0 + 23.0, 27.4 - n_cap_length, 18.9, n_cap_length)
+    plate_to_vss(x0 + 40.5, x0 + 41.5, 27.1 - n_cap_length)
+
+    # top plates to their nets through a corridor between the capacitors
+    for net, x_pad, x_plate in ((n, x0 + 18.75, x0 + 23.6), (q, x0 + 21.25, x0 + 16.4)):
+        y = track(net)
+        rect("met3", x_pad - 0.25, y - 0.25, x_pad + 0.25, y + 0.65)
+        square("via2", x_pad, y, 0.1)
+        square("met2", x_pad, y, 0.185)
+        square("via3", x_pad, y + 0.4, 0.1)
+        rect("met4", min(x_pad - 0.25, x_plate), y + 0.15, max(x_pad + 0.25, x_plate), y + 0.65)
+    return drop_x
+
+
+def array_row(y0, order, heads_up):
+    """One row of ten 16.5 um gates on one diffusion: dummy, four two-finger
+    units with their drains in the middle, dummy. Sources are shared."""
+    nets = ["vdd", "vdd"]
+    for unit in order:
+        nets += [unit, "vdd"]
+    nets.append("vdd")
+    gates = ["vdd"] + ["iin"] * 8 + ["vdd"]
+    parts = []
+    for index, net in enumerate(nets):
+        parts.append(net)
+        if index < len(gates):
+            parts.append((gates[index], UNIT_L))
+    side = +1 if heads_up else -1
+    columns, spans, contact_y = [], [], None
+
+    length = 10 * UNIT_L + 11 * ARRAY_SD
+    rect("diff", ARRAY_X, y0, ARRAY_X + length, y0 + UNIT_W)
+    rect("psdm", ARRAY_X - 0.125, y0 - 0.125, ARRAY_X + length + 0.125, y0 + UNIT_W + 0.125)
+    edge = y0 + UNIT_W if heads_up else y0
+    contact_y = edge + 0.415 * side
+    far_end = y0 - 0.2 if heads_up else y0 + UNIT_W + 0.2
+    cursor = ARRAY_X
+    for part in parts:
+        if isinstance(part, str):
+            centre = cursor + ARRAY_SD / 2
+            contact_column(centre, y0, y0 + UNIT_W)
+            columns.append((centre, part))
+            cursor += ARRAY_SD
+        else:
+            low, high = cursor, cursor + UNIT_L
+            rect("poly", low, far_end, high, edge + 0.63 * side)
+            cuts("licon", low + 0.2, contact_y - 0.085, high - 0.2, contact_y + 0.085, 0.17, 0.5)
+            rect("npc", low + 0.1, contact_y - 0.185, high - 0.1, contact_y + 0.185)
+            rect("li", low + 0.12, contact_y - 0.165, high - 0.12, contact_y + 0.165)
+            if part[0] == "iin":
+                cuts("mcon", low + 0.2, contact_y - 0.085, high - 0.2, contact_y + 0.085, 0.17, 0.5)
+            else:
+                rect("li", low + 1.0, contact_y, low + 1.5, MIDDLE_TAP_Y + 0.2)
+            spans.append((low, high))
+            cursor = high
+
+    outer_rail = ROW_B_Y - 1.2 if heads_up else TOP_TAP_Y + 0.2
+    for centre, net in columns:
+        if net == "vdd":
+            wire1(centre, min(outer_rail, y0 + 1), max(outer_rail, y0 + UNIT_W - 1))
+        else:
+            via1(centre, y0 + TRACK_OFFSET[net])
+    for net, offset in TRACK_OFFSET.items():
+        rect("met2", ARRAY_X, y0 + offset - 0.25, ARRAY_X + length, y0 + offset + 0.25)
+        label(net, "met2", ARRAY_X + 2.0, y0 + offset)
+
+
+def build():
+    length = 10 * UNIT_L + 11 * ARRAY_SD
+
+    # SUPPLY RAILS AND TAPS
+    tap_rail(LEFT_EDGE + 0.2, RIGHT_EDGE - 0.2, VSS_RAIL + 0.2, "p")
+    tap_rail(LEFT_EDGE + 0.2, RIGHT_EDGE - 0.2, VDD_TAP_Y, "n")
+    tap_rail(LEFT_EDGE + 0.2, RIGHT_EDGE - 0.2, MIDDLE_TAP_Y, "n", rail=False)
+    tap_rail(LEFT_EDGE + 0.2, RIGHT_EDGE - 0.2, TOP_TAP_Y, "n")
+    for x in (LEFT_EDGE, RIGHT_EDGE - 1.0):
+        rect("met1", x, VDD_TAP_Y - 0.2, x + 1.0, TOP_TAP_Y + 0.6)
+        cuts("mcon", x + 0.1, MIDDLE_TAP_Y + 0.115, x + 0.9, MIDDLE_TAP_Y + 0.285, 0.17, 0.4)
+    rect("nwell", LEFT_EDGE - 0.5, 19.0, RIGHT_EDGE + 0.5, TOP_TAP_Y + 0.8)
+    label("vss", "met1", LEFT_EDGE + 1.0, VSS_RAIL + 0.4, port=True)
+    label("vdd", "met1", LEFT_EDGE + 1.0, TOP_TAP_Y + 0.2, port=True)
+
+    # MIRROR ARRAY
+    array_row(ROW_B_Y, LOWER, heads_up=True)
+    array_row(ROW_T_Y, UPPER, heads_up=False)
+    rect("met1", ARRAY_X, ROW_B_Y + UNIT_W + 0.27, ARRAY_X + length, ROW_T_Y - 0.27)
+    label("iin", "met1", ARRAY_X + length / 2, MIDDLE_TAP_Y + 0.2, port=True)
+
+    # STAGES AND CASCODES
+    drops = {}
+    for k, x0 in enumerate(STAGE_X):
+        drops[f"ml{k}"] = stage(k, x0, 18.1 if k == 0 else 18.9)
+    _, drops["md"] = cascode(DIODE_X, "md", "iin", centre_up=True)
+    for net, y in BUS_Y.items():
+        rect("met2", BUS_X[0], y - 0.2, BUS_X[1], y + 0.2)
+        label(net, "met2", BUS_X[0] + 0.5, y, port=(net == "q0"))
+    rect("met2", 15.3, IIN_Y - 0.2, BUS_X[1], IIN_Y + 0.2)
+
+    # DROPS FROM THE ARRAY
+    # md and each ml leave both rows' tracks on one met3 line that ends on the
+    # cascode's strap. iin leaves the gate bus the same way for the iin track.
+    for net, x in drops.items():
+        top_y = ROW_T_Y + TRACK_OFFSET[net]
+        rect("met3", x - 0.25, STRAP_Y - 0.25, x + 0.25, top_y + 0.25)
+        via2(x, ROW_B_Y + TRACK_OFFSET[net])
+        via2(x, top_y)
+    iin_x = 15.75
+    rect("met2", iin_x - 0.45, MIDDLE_TAP_Y - 0.05, iin_x + 0.45, MIDDLE_TAP_Y + 0.45)
+    square("via", iin_x - 0.2, MIDDLE_TAP_Y + 0.2, 0.075)
+    square("via2", iin_x + 0.2, MIDDLE_TAP_Y + 0.2, 0.1)
+    rect("met3", iin_x - 0.05, IIN_Y - 0.25, iin_x + 0.45, MIDDLE_TAP_Y + 0.45)
+    via2(iin_x + 0.2, IIN_Y)
+
+
+if __name__ == "__main__":
+    build()
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ft_ring.gds"
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    layout.write(target)
