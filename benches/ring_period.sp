@@ -24,7 +24,7 @@ xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(clk) v(vsup)
-tran 20n 480u 0 0.1u
+tran 20n 640u 0 0.1u
 let vmid = v(vsup)[0]/2
 
 * PERIOD OVER TWO WHOLE PERIODS AFTER THE FIRST EDGE

@@ -161,14 +161,19 @@ def tap_rail(x0, x1, y, kind, rail=True):
 
 
 # MIM CAPACITOR
-# Bottom plate on met3 (vss), top plate capm with a via3 field to met4. Met4 is
-# kept 0.6 um inside capm so that its fringe lands on its own plate, not on vss.
+# Bottom plate on met3 (vss), top plate capm. Magic counts met4 over capm as
+# coupling to the met3 plate below, so the top plate is reached by a short
+# column of three via3 at one edge instead of a met4 sheet.
 
 def mim(x0, y0, width, length):
     rect("capm", x0, y0, x0 + width, y0 + length)
     rect("met3", x0 - 0.3, y0 - 0.3, x0 + width + 0.3, y0 + length + 0.3)
-    rect("met4", x0 + 0.6, y0 + 0.6, x0 + width - 0.6, y0 + length - 0.6)
-    cuts("via3", x0 + 0.8, y0 + 0.8, x0 + width - 0.8, y0 + length - 0.8, 0.2, 2.0)
+
+
+def mim_contact(x, y):
+    for step in range(3):
+        square("via3", x, y + 0.6 * step, 0.1)
+    rect("met4", x - 0.25, y - 0.25, x + 0.25, y + 1.45)
 
 
 def plate_to_vss(x0, x1, y_plate):
@@ -180,28 +185,31 @@ def plate_to_vss(x0, x1, y_plate):
 
 
 # FLOOR PLAN
-# Stage row from y 0 (vss rail) to 31.2 (vdd rail), mirror array above it.
-# Stage-row channel: met2 tracks q0 q1 q2 qb0 qb1 qb2 bus every stage, and
-# each stage has its own short n segment above them.
+# Stage row from y 0 (vss rail) to the vdd rail, mirror array above it. The
+# stage row's channel holds the met2 bus q0 q1 q2 qb0 qb1 qb2 through every
+# stage and each stage's own short n segment. Each q floats while its stage
+# charges, so vss shields separate the q tracks from every other signal.
 
 VSS_RAIL = 0.0
 NMOS_TOP = 12.0
-BUS_Y = {"q0": 13.4, "q1": 14.2, "q2": 15.0, "qb0": 15.8, "qb1": 16.6, "qb2": 17.4}
-N_Y = 18.4
-PMOS_Y = 20.0
-STRAP_Y = 29.05
-IIN_Y = 29.8
-VDD_TAP_Y = 30.6
+BUS_Y = {"q0": 13.4, "q1": 15.0, "q2": 16.6, "qb0": 19.8, "qb1": 20.6, "qb2": 21.4}
+SHIELD_Y = (14.2, 15.8, 17.4, 19.0)
+N_Y = 18.2
+PMOS_Y = 23.0
+STRAP_Y = PMOS_Y + 9.05
+IIN_Y = STRAP_Y + 0.75
+VDD_TAP_Y = STRAP_Y + 1.55
+CAP_TOP = STRAP_Y - 1.65
 
 ARRAY_X = 6.0
-ROW_B_Y = 32.0
-ROW_T_Y = 54.4
+ROW_B_Y = VDD_TAP_Y + 1.4
+ROW_T_Y = ROW_B_Y + 22.4
 UNIT_W = 20.0
 UNIT_L = 16.5
 ARRAY_SD = 0.6
 TRACK_OFFSET = {"md": 4.0, "ml0": 8.0, "ml1": 12.0, "ml2": 16.0}
-MIDDLE_TAP_Y = 53.0
-TOP_TAP_Y = 75.0
+MIDDLE_TAP_Y = ROW_B_Y + 21.0
+TOP_TAP_Y = ROW_T_Y + 20.6
 
 LEFT_EDGE = 2.0
 RIGHT_EDGE = ARRAY_X + 10 * UNIT_L + 11 * ARRAY_SD + 4.6
@@ -290,19 +298,20 @@ def stage(k, x0, n_cap_length):
     label(n, "met2", x0 + 11.0, N_Y)
 
     # capacitors, q on the left over the devices, n on the right
-    mim(x0 + 1.0, 11.4, 16.0, 16.0)
-    plate_to_vss(x0 + 0.7, x0 + 1.7, 11.1)
-    mim(x0 + 23.0, 27.4 - n_cap_length, 18.9, n_cap_length)
-    plate_to_vss(x0 + 40.5, x0 + 41.5, 27.1 - n_cap_length)
+    mim(x0 + 1.0, CAP_TOP - 17.4, 16.0, 16.0)
+    plate_to_vss(x0 + 0.7, x0 + 1.7, CAP_TOP - 17.7)
+    mim(x0 + 23.0, CAP_TOP - n_cap_length, 18.9, n_cap_length)
+    plate_to_vss(x0 + 40.5, x0 + 41.5, CAP_TOP - n_cap_length - 0.3)
 
     # top plates to their nets through a corridor between the capacitors
-    for net, x_pad, x_plate in ((n, x0 + 18.75, x0 + 23.6), (q, x0 + 21.25, x0 + 16.4)):
+    for net, x_pad, x_plate in ((n, x0 + 18.75, x0 + 23.5), (q, x0 + 21.25, x0 + 16.5)):
         y = track(net)
         rect("met3", x_pad - 0.25, y - 0.25, x_pad + 0.25, y + 0.65)
         square("via2", x_pad, y, 0.1)
         square("met2", x_pad, y, 0.185)
         square("via3", x_pad, y + 0.4, 0.1)
         rect("met4", min(x_pad - 0.25, x_plate), y + 0.15, max(x_pad + 0.25, x_plate), y + 0.65)
+        mim_contact(x_plate, y + 0.4)
     return drop_x
 
 
@@ -370,7 +379,7 @@ def build():
     for x in (LEFT_EDGE, RIGHT_EDGE - 1.0):
         rect("met1", x, VDD_TAP_Y - 0.2, x + 1.0, TOP_TAP_Y + 0.6)
         cuts("mcon", x + 0.1, MIDDLE_TAP_Y + 0.115, x + 0.9, MIDDLE_TAP_Y + 0.285, 0.17, 0.4)
-    rect("nwell", LEFT_EDGE - 0.5, 19.0, RIGHT_EDGE + 0.5, TOP_TAP_Y + 0.8)
+    rect("nwell", LEFT_EDGE - 0.5, PMOS_Y - 1.0, RIGHT_EDGE + 0.5, TOP_TAP_Y + 0.8)
     label("vss", "met1", LEFT_EDGE + 1.0, VSS_RAIL + 0.4, port=True)
     label("vdd", "met1", LEFT_EDGE + 1.0, TOP_TAP_Y + 0.2, port=True)
 
@@ -389,6 +398,10 @@ def build():
         rect("met2", BUS_X[0], y - 0.2, BUS_X[1], y + 0.2)
         label(net, "met2", BUS_X[0] + 0.5, y, port=(net == "q0"))
     rect("met2", 15.3, IIN_Y - 0.2, BUS_X[1], IIN_Y + 0.2)
+    for y in SHIELD_Y:
+        rect("met2", BUS_X[0] - 1.2, y - 0.2, BUS_X[1], y + 0.2)
+    rect("met2", BUS_X[0] - 1.2, VSS_RAIL + 0.05, BUS_X[0] - 0.7, SHIELD_Y[-1] + 0.2)
+    square("via", BUS_X[0] - 0.95, VSS_RAIL + 0.4, 0.075)
 
     # DROPS FROM THE ARRAY
     # md and each ml leave both rows' tracks on one met3 line that ends on the
