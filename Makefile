@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/foyertimer.toml
 SV_MODEL := $(wildcard model/*.sv)
 
-.PHONY: all build typical test signoff clean
+.PHONY: all build typical test signoff layout layout_png clean
 
 all: build test
 
@@ -17,6 +17,13 @@ typical:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The drawn ft_ring and its picture for the documents.
+layout:
+	$(PYTHON) layout/ft_ring.py build/gds/ft_ring.gds
+
+layout_png: layout
+	$(PYTHON) layout/ft_ring_png.py build/gds/ft_ring.gds doc/ft_ring_layout.png
 
 signoff:
 	signoff run $(CONFIG)
