@@ -59,6 +59,21 @@ Supply slope from the leg cascodes
    VDD rose (0.47 % from 1.8 to 1.98 V on an ideal current). The cascode halves are W 8 L 0.3,
    and the ring's own slope on an ideal current is about 0.02 %/V at ss.
 
+ft_ring layout
+--------------
+
+Met4 over the MIM top plate
+   The first drawing covered each capm with met4 and a via3 field. Magic keeps capm on a plane
+   of its own and counts met4 over it as met4-to-met3 overlap onto the vss plate, which put
+   35 fF of wiring on each n and took the extracted frequency 5.8 % below the schematic at tt
+   (7.533 against 7.994 kHz). Each top plate is now reached by a column of three via3 at its
+   edge, and n carries 16 fF (7.808 kHz, -2.3 %).
+
+Coupling between the q tracks
+   With the six bus tracks 0.4 um apart, neighbouring q tracks coupled 10.7 to 10.8 fF, and
+   each q floats while its stage charges. vss shields now lie between the q tracks and between
+   the bus and n, which leaves 1.2 to 1.5 fF between q tracks.
+
 ft_schmitt
 ----------
 
