@@ -1,6 +1,5 @@
 foyertimer period jitter estimate from the noise of a charging stage
 .include $ROOT/spice/foyertimer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY AND TRIM CODE 28
 vsup vsup 0 {vdd}

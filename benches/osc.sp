@@ -1,6 +1,5 @@
 foyertimer oscillator at code 28 into a standard-cell load
 .include $ROOT/spice/foyertimer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY
 vsup vsup 0 {vdd}

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import subprocess
@@ -6,44 +5,24 @@ from pathlib import Path
 
 import pytest
 
+import kit
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "spice" / "ft_iref.spice"
 CASE = ROOT / "tests" / "cases" / "xhigh_tc_resistance.sp"
-
-MODEL_FILES = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
 
 # Factors of the kit's card at 0 and 70 C for 2 kOhm/sq
 FACTORS = [1.06344, 0.89432]
 
 
 def model_header():
-    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-    missing = [name for name in MODEL_FILES if not (combined / name).is_file()]
-    assert not missing, f"kit model files not found under {combined}: {missing}"
-    lines = [
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-    ]
-    lines += [f".include {combined / name}" for name in MODEL_FILES]
-    lines.append(".temp 27")
-    return lines
+    return kit.model_header() + [".temp 27"]
+
+
+def test_missing_pdk_root_fails_loudly(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        model_header()
 
 
 def run_case(tmp_path, factor):
