@@ -1,6 +1,5 @@
 foyertimer start-up from a 100 us supply ramp, against a copy started with one stage on
 .include $ROOT/spice/foyertimer.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * RAMPED PART, EVERY NODE FROM ZERO
 vsup vsup 0 pwl(0 0 100u {vdd})
@@ -32,7 +31,8 @@ xloadref clkref 0 0 vsupref vsupref clkrefb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(clk) v(clkref) v(vsupref)
-tran 100n 3m 0 0.1u
+* The window holds the settling limit of 2 ms and three periods after it at ss_cold (157 us each).
+tran 100n 2.5m 0 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(clk) v(clkref) v(vsupref)

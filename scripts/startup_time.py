@@ -1,4 +1,4 @@
-"""Start-up time and mode of the ramped oscillator against the settled copy."""
+"""Start-up time, settling and mode of the ramped oscillator against the settled copy."""
 
 import os
 import sys
@@ -9,6 +9,12 @@ from waveform import WaveformError, crossings, mean_period, periods, read_table 
 TOLERANCE = 0.05
 REFERENCE_PERIODS = 4
 SETTLED_PERIODS = 3
+
+# SETTLING
+# Every period after the settling time must be within 0.1 % of the reference, and at least
+# this many of them must follow it in the window, so a clock still drifting is not taken as settled.
+SETTLE_TOLERANCE = 1e-3
+PERIODS_AFTER_SETTLING = 3
 
 
 def reference_period(time, clk_reference, vdd):
@@ -34,14 +40,40 @@ def startup_time_ms(time, clk, reference, vdd):
     raise WaveformError("no full-swing period within 5 % of the reference")
 
 
+def settling_time_ms(time, clk, reference, vdd):
+    """From the start of the ramp to the end of the last period off the reference by more than 0.1 %."""
+    edges = crossings(time, clk, vdd / 2)
+    whole = periods(edges)
+    if not whole:
+        raise WaveformError("no whole period of the ramped clock")
+    outside = [index for index, period in enumerate(whole) if abs(period / reference - 1) > SETTLE_TOLERANCE]
+    settled_from = outside[-1] + 1 if outside else 0
+    after = len(whole) - settled_from
+    if after < PERIODS_AFTER_SETTLING:
+        raise WaveformError(f"{after} periods within 0.1 % at the end of the window, "
+                            f"{PERIODS_AFTER_SETTLING} needed")
+    # A clock that never left the band has settled by its first edge.
+    return edges[settled_from] * 1e3
+
+
 def main():
     table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "startup.txt"))
     names = list(table)
     time = table[names[0]]
     vdd = table["v(vsupref)"][-1]
     reference = reference_period(time, table["v(clkref)"], vdd)
-    print(f"period_ratio = {settled_ratio(time, table['v(clk)'], reference, vdd):.4f}")
-    print(f"time_ms = {startup_time_ms(time, table['v(clk)'], reference, vdd):.4f}")
+    clk = table["v(clk)"]
+
+    # Each figure is printed on its own, so one that cannot be measured does not hide the others.
+    failed = []
+    for name, measure, digits in (("period_ratio", settled_ratio, 4), ("time_ms", startup_time_ms, 4),
+                                  ("settle_ms", settling_time_ms, 4)):
+        try:
+            print(f"{name} = {measure(time, clk, reference, vdd):.{digits}f}")
+        except WaveformError as error:
+            failed.append(f"{name}: {error}")
+    if failed:
+        raise WaveformError("; ".join(failed))
 
 
 if __name__ == "__main__":
