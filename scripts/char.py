@@ -19,7 +19,7 @@ import char_measure as measure  # noqa: E402
 ROOT = Path(__file__).absolute().parents[1]
 TOP_NETLIST = ROOT / "spice" / "foyertimer.spice"
 FIT_SOURCES = [ROOT / "model" / "ft_trim_fit.sv", ROOT / "model" / "ft_trim_fit_run.sv"]
-CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"   # under $PDK_ROOT
 
 NOMINAL_VDD = 1.8
 NOMINAL_TEMP = 27
@@ -36,8 +36,12 @@ FIRST_GUESS_US = 125.0 * 0.98
 FIRST_MARGIN = 1.6
 FIT_MARGIN = 1.15           # c -/+ 4 against the first fit
 SPREAD_MARGIN = 1.25        # supply and temperature against 1.8 V, 27 C
-STEPS_PER_PERIOD = 1250      # 0.1 us at 8 kHz; 0.2 us scatters the period by 0.3 %
 RUN_TIMEOUT_S = 1200
+
+# One maximum step for every period run, so that the fit points carry the same step error.
+# The period moves 0.2 % between 200 and 25 ns, and halving 25 ns moves it by 0.004 %
+# (doc, Maximum time step of the period runs).
+PERIOD_STEP_US = 0.025
 
 # START STATE
 # Stage 0 on, stage 1 in reset, stage 2 charging from zero. q0 is a port of ft_ring, so ngspice
@@ -47,13 +51,16 @@ START_STATE = {"n0": "vdd", "q0": "0", "qb0": "vdd",
                "n2": "0", "q2": "vdd", "qb2": "0"}
 
 # LEAKAGE PROBES
-# Devices are reached by their schematic instance paths. An extracted netlist renumbers its
-# devices, so these names exist only in a schematic run, and a missing one fails the run.
+# The devices are found in the simulated ft_ring by their terminals and model, because an
+# extracted netlist names its devices anew and may split one into parallel fingers.
 IREF_NODESET = 0.45
 MIN_LEG_CURRENT = 1e-9      # far below the 10 nA budget, so only a dead reference trips it
 
-LEAK_DEVICE = "@m.xdut.xring.xmpt2.msky130_fd_pr__pfet_01v8[id]"
-LEG_DEVICE = "@m.xdut.xring.xmnr1.msky130_fd_pr__nfet_01v8[id]"
+RING_CELL = "ft_ring"
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+LEAK_PATH = {"model": PFET, "gate": "q2", "channel": {"n2", "sp2"}}   # thyristor PMOS of stage 2
+LEG_PATH = {"model": NFET, "gate": "qb0", "channel": {"n1", "vss"}}   # reset NMOS of stage 1
 
 LOG_FAILURES = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -85,6 +92,79 @@ def node(name):
     return "xdut.q0" if name == "q0" else f"xdut.xring.{name}"
 
 
+# RING DEVICES
+def subcircuit_lines(text, cell):
+    """Element lines of one subcircuit, continuations joined, comments dropped, in lower case."""
+    joined = []
+    for raw in text.lower().splitlines():
+        line = re.split(r"\s[;$]", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise CharError("a netlist starts with a continuation line")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    body, inside = [], False
+    for line in joined:
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            if inside or body:
+                raise CharError(f"{cell} is defined twice")
+            inside = True
+        elif inside and words[0] == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+    if inside:
+        raise CharError(f"{cell} has no .ends")
+    if not body:
+        raise CharError(f"no subcircuit {cell} in the netlist")
+    return body
+
+
+def find_devices(lines, model, gate, channel):
+    """Names of the kit MOSFETs of one model with this gate and drain and source on channel."""
+    found = []
+    for line in lines:
+        if not line.startswith("x"):
+            continue
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) != 5 or positional[-1] != model:
+            continue
+        drain, device_gate, source, _ = positional[:4]
+        if device_gate != gate or {drain, source} != channel:
+            continue
+        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        for key in ("m", "mult"):
+            if parameters.get(key, "1") not in ("1", "1.0"):
+                raise CharError(f"{words[0]} carries {key}={parameters[key]}, which the probe would not count")
+        found.append(words[0])
+    if not found:
+        raise CharError(f"no {model} with gate {gate} between {' and '.join(sorted(channel))} in {RING_CELL}")
+    return found
+
+
+def ring_probes(netlist_text):
+    """Current probes of the leaking PMOS and of the leg's reset NMOS, parallel devices listed apart."""
+    lines = subcircuit_lines(netlist_text, RING_CELL)
+    return {role: [f"@m.xdut.xring.{name}.m{path['model']}[id]" for name in find_devices(lines, **path)]
+            for role, path in (("leak", LEAK_PATH), ("leg", LEG_PATH))}
+
+
+def read_currents(text, probes, name):
+    """Sum of the magnitudes that the log prints for the probes at the first time point."""
+    total = 0.0
+    for probe in probes:
+        found = re.search(re.escape(probe) + r"\[0\]\s*=\s*(\S+)", text, re.I)
+        if not found:
+            raise CharError(f"{probe} not printed in {name}")
+        total += abs(float(found[1]))
+    return total
+
+
 # CORNER OVERRIDES
 def overrides(vdd, temp, factor):
     """Deck lines that set the point over the header's, and the check resistors that read it back."""
@@ -111,6 +191,20 @@ def check_conditions(name, text, vdd, temp, res):
             raise CharError(f"{name} did not take {parameter} {value:.6g}")
 
 
+# The load inverter comes from the configuration's [spice] include, which the header carries.
+# Including the library here as well would redefine every cell.
+def check_cell_library(header, environment):
+    root = environment.get("PDK_ROOT")
+    if not root:
+        raise CharError("PDK_ROOT is not set")
+    library = Path(root, CELL_LIBRARY)
+    if not library.is_file():
+        raise CharError(f"missing file {library}")
+    included = re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', header.read_text(errors="replace"), re.M | re.I)
+    if not any(Path(path).resolve() == library.resolve() for path in included):
+        raise CharError(f"{header} does not include {library}; it belongs in the [spice] include")
+
+
 # DECKS
 class Bench:
     def __init__(self, environment):
@@ -123,9 +217,10 @@ class Bench:
         self.folder = Path(environment["SIGNOFF_DIR"]).absolute()
         self.res = environment["SIGNOFF_RES"]
         measure.xhigh_tc(NOMINAL_TEMP, self.res)
-        for path in (self.header, self.netlist, TOP_NETLIST, CELL_LIBRARY, *FIT_SOURCES):
+        for path in (self.header, self.netlist, TOP_NETLIST, *FIT_SOURCES):
             if not path.is_file():
                 raise CharError(f"missing file {path}")
+        check_cell_library(self.header, environment)
         if not self.folder.is_dir():
             raise CharError(f"missing run folder {self.folder}")
         jobs = environment.get("CHAR_JOBS", "3")
@@ -141,7 +236,6 @@ class Bench:
 .include {self.header}
 .include {self.netlist}
 .include {TOP_NETLIST}
-.include {CELL_LIBRARY}
 
 {overrides(vdd, temp, factor)}
 * SOLVER
@@ -180,18 +274,20 @@ print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
 .end
 """
 
-    def leak_deck(self, name, code, vdd, temp):
-        # n1 is left out of .ic, because a node held by .ic takes the leg current from xmnr1.
+    def leak_deck(self, name, code, vdd, temp, probes):
+        # n1 is left out of .ic, because a node held by .ic takes the leg current from the reset device.
         # The op command ignores .ic, so the currents are read at the first point of a 2 ns transient.
+        listed = " ".join(probes)
+        printed = " ".join(probe + "[0]" for probe in probes)
         return self.preamble(f"char leakage, code {code}, {vdd} V, {temp} C", code, vdd, temp) + f"""
 {self.start_state(vdd, skip=("n1",))}
 .nodeset v({node('n1')})=0
 
 .control
 set num_threads=1
-save {LEAK_DEVICE} {LEG_DEVICE}
+save {listed}
 tran 1n 2n
-print {LEAK_DEVICE}[0] {LEG_DEVICE}[0]
+print {printed}
 print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
 .endc
 .end
@@ -220,13 +316,14 @@ print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
             raise CharError(f"{error}; see {log}") from None
         return text
 
-    def period(self, code, vdd, temp, estimate_us):
-        key = (code, vdd, temp)
+    def period(self, code, vdd, temp, estimate_us, step_us=PERIOD_STEP_US):
+        key = (code, vdd, temp) if step_us == PERIOD_STEP_US else (code, vdd, temp, step_us)
         if key not in self.periods:
             name = f"period_c{code}_{vdd:.2f}v_{temp}c".replace(".", "p")
+            if step_us != PERIOD_STEP_US:
+                name += f"_{step_us * 1e3:g}ns".replace(".", "p")
             window = (MEASURED_PERIODS + 1.3) * estimate_us
-            step = estimate_us / STEPS_PER_PERIOD
-            self.simulate(name, self.period_deck(name, code, vdd, temp, window, step), vdd, temp)
+            self.simulate(name, self.period_deck(name, code, vdd, temp, window, step_us), vdd, temp)
             times, values = measure.read_waveform(self.folder / (name + ".clk"))
             try:
                 seconds = measure.mean_period(times, values, vdd / 2, MEASURED_PERIODS)
@@ -244,18 +341,15 @@ print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
 
     def leak_pct(self, code):
         name = f"leak_c{code}"
-        text = self.simulate(name, self.leak_deck(name, code, LEAK_VDD, LEAK_TEMP), LEAK_VDD, LEAK_TEMP)
-        currents = []
-        for device in (LEAK_DEVICE, LEG_DEVICE):
-            pattern = re.escape(device) + r"\[0\]\s*=\s*(\S+)"
-            found = re.search(pattern, text, re.I)
-            if not found:
-                raise CharError(f"{device} not found in {name} (a schematic netlist is needed)")
-            currents.append(abs(float(found[1])))
-        if currents[1] < MIN_LEG_CURRENT:
-            raise CharError(f"{LEG_DEVICE} carries only {currents[1]:.3g} A in {name}, so the reference is off")
-        say(f"leakage {currents[0]:.4g} A against leg {currents[1]:.4g} A")
-        return 100.0 * currents[0] / currents[1]
+        probes = ring_probes(self.netlist.read_text(errors="replace"))
+        deck = self.leak_deck(name, code, LEAK_VDD, LEAK_TEMP, probes["leak"] + probes["leg"])
+        text = self.simulate(name, deck, LEAK_VDD, LEAK_TEMP)
+        leak = read_currents(text, probes["leak"], name)
+        leg = read_currents(text, probes["leg"], name)
+        if leg < MIN_LEG_CURRENT:
+            raise CharError(f"the reset device of stage 1 carries only {leg:.3g} A in {name}, so the reference is off")
+        say(f"leakage {leak:.4g} A in {len(probes['leak'])} device(s) against leg {leg:.4g} A")
+        return 100.0 * leak / leg
 
     # FIT
     def compile_fit(self):

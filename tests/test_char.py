@@ -11,6 +11,8 @@ CASES = ROOT / "tests" / "cases"
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "scripts"))
 import char  # noqa: E402
+import kit  # noqa: E402
+import step_study  # noqa: E402
 import char_measure as measure  # noqa: E402
 
 
@@ -216,3 +218,114 @@ def test_command_fails_on_an_unknown_resistor_corner(tmp_path):
                         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_RES": "fast"})
     assert_failed_quietly(done)
     assert "unknown resistor corner" in done.stderr
+
+
+def test_command_fails_without_pdk_root(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_RES": "typ"}
+    keep = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_") and name != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "char.py")], capture_output=True, text=True,
+                          env=keep | environment, cwd=ROOT, timeout=60)
+    assert_failed_quietly(done)
+    assert "PDK_ROOT is not set" in done.stderr
+
+
+def test_header_without_the_cell_library_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include /nowhere/sky130_fd_sc_hd.spice\n")
+    with pytest.raises(char.CharError, match="belongs in the \\[spice\\] include"):
+        char.check_cell_library(header, {"PDK_ROOT": str(kit.pdk_root())})
+    header.write_text(f'.include "{kit.cell_library()}"\n')
+    char.check_cell_library(header, {"PDK_ROOT": str(kit.pdk_root())})
+
+
+# RING DEVICES FOR THE LEAKAGE
+def probe_names(text):
+    return {role: [probe.split(".")[3] for probe in probes] for role, probes in char.ring_probes(text).items()}
+
+
+def test_ring_devices_in_the_schematic():
+    text = (ROOT / "spice" / "ft_ring.spice").read_text()
+    assert char.ring_probes(text) == {"leak": ["@m.xdut.xring.xmpt2.msky130_fd_pr__pfet_01v8[id]"],
+                                      "leg": ["@m.xdut.xring.xmnr1.msky130_fd_pr__nfet_01v8[id]"]}
+
+
+def test_ring_devices_in_the_extracted_form():
+    # The thyristor PMOS is two fingers, one with drain and source swapped.
+    assert probe_names((CASES / "ft_ring_extracted.spice").read_text()) == {"leak": ["x34", "x40"], "leg": ["x29"]}
+
+
+def test_ring_devices_among_other_cells_and_continuations():
+    text = ("* cells\n.subckt ft_other vdd vss\nxmpt2 n2 q2 sp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5\n.ends\n"
+            ".SUBCKT FT_RING VDD VSS IIN Q0\n"
+            "XA N2 Q2 SP2 VDD sky130_fd_pr__pfet_01v8\n+ W=2 L=0.5 $ a finger\n"
+            "XB N1 QB0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4\n"
+            "XC N2 Q1 SP2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5\n"
+            "XD N1 QB0 VSS VSS sky130_fd_pr__pfet_01v8 W=0.42 L=4\n.ENDS\n")
+    assert probe_names(text) == {"leak": ["xa"], "leg": ["xb"]}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("xmpt2 n2 q2 sp2", "xmpt2 n2 q1 sp2"), "gate q2 between n2 and sp2"),
+    (lambda text: text.replace("xmnr1 n1 qb0 vss", "xmnr1 n1 qb0 sn1"), "gate qb0 between n1 and vss"),
+    (lambda text: text.replace(".subckt ft_ring", ".subckt ft_ring2"), "no subcircuit ft_ring"),
+    (lambda text: text.replace("xmpt2 n2 q2 sp2 vdd sky130_fd_pr__pfet_01v8 w=2",
+                               "xmpt2 n2 q2 sp2 vdd sky130_fd_pr__pfet_01v8 m=2 w=2"), "m=2"),
+])
+def test_missing_or_multiplied_ring_device_fails(change, message):
+    text = change((ROOT / "spice" / "ft_ring.spice").read_text())
+    with pytest.raises(char.CharError, match=message):
+        char.ring_probes(text)
+
+
+def test_missing_probe_in_the_log_fails():
+    probes = ["@m.xdut.xring.x34.msky130_fd_pr__pfet_01v8[id]", "@m.xdut.xring.x40.msky130_fd_pr__pfet_01v8[id]"]
+    log = f"{probes[0]}[0] = -2.0e-15\n{probes[1]}[0] = 3.0e-15\n"
+    assert char.read_currents(log, probes, "leak") == pytest.approx(5.0e-15)
+    with pytest.raises(char.CharError, match="x40"):
+        char.read_currents(log.splitlines()[0], probes, "leak")
+
+
+# LEAKAGE RUN IN NGSPICE
+def leak_run(folder, ring):
+    """leak_pct at code 28 with the typical models and the given ft_ring, the other cells as drawn."""
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text("\n".join(kit.model_header() + [
+        ".option seed=1 gmin=1e-15 rshunt=1e12 method=gear reltol=1e-4", ".temp 27", ".param vdd=1.8",
+        ".param xhigh_tc=0.99507", f'.include "{kit.cell_library()}"']) + "\n")
+    cells = [(ROOT / "spice" / f"{cell}.spice").read_text() for cell in ("ft_iref", "ft_trim", "ft_schmitt")]
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(cells + [ring.read_text()]))
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    bench = char.Bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+                        "SIGNOFF_RES": "typ", "PDK_ROOT": str(kit.pdk_root())})
+    return bench.leak_pct(28), (folder / "leak_c28.log").read_text()
+
+
+def test_leak_share_on_schematic_and_extracted_form(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    schematic, schematic_log = leak_run(tmp_path / "schematic", ROOT / "spice" / "ft_ring.spice")
+    extracted, extracted_log = leak_run(tmp_path / "extracted", CASES / "ft_ring_extracted.spice")
+    assert "xmpt2" in schematic_log and "x34" in extracted_log and "x40" in extracted_log
+
+    # The same reset device carries the same leg current, and two fingers of the schematic's PMOS leak twice.
+    leg = re.compile(r"msky130_fd_pr__nfet_01v8\[id\]\[0\]\s*=\s*(\S+)")
+    assert float(leg.search(extracted_log)[1]) == pytest.approx(float(leg.search(schematic_log)[1]), rel=1e-3)
+    assert extracted / schematic == pytest.approx(2.0, rel=0.01)
+
+
+# STEP STUDY
+def test_halving_changes_in_percent():
+    assert step_study.halving_changes([124.0, 124.124, 124.0]) == [pytest.approx(0.1), pytest.approx(-0.0999, rel=1e-3)]
+
+
+def test_step_study_fails_without_its_environment():
+    keep = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "step_study.py")], capture_output=True, text=True,
+                          env=keep, cwd=ROOT, timeout=60)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER" in done.stderr
