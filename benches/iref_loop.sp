@@ -1,4 +1,4 @@
-ft_iref loop phase margin, Middlebrook voltage injection across the gate resistor
+ft_iref loop phase margin, Middlebrook's voltage and current injection at the gate resistor
 
 xdut vdd 0 iref ft_iref
 * NEXT STAGE, FT_TRIM AT CODE 28 INTO A RING DIODE 0.8 V BELOW THE SUPPLY
@@ -14,12 +14,15 @@ rtrim5 trim5 0 1k
 Vdd vsup 0 {vdd}
 Rsup vsup vdd 10
 
-* A current source across xrg is the Norton form of a voltage source in series
-* with it, so T = v_inj / v(ng) - 1 with v_inj = 1 A times the resistance of
-* xrg, which is read from an identical resistor at the same corner.
+* INJECTION AT THE NG END OF XRG
+* Every loop of the core passes through xrg, and nb and ng are both high-impedance nodes, so
+* neither injection alone reads the loop gain. A current source across xrg is the Norton form
+* of a voltage source in series with it at its ng end (vinj = 1 A times its resistance, read from
+* an identical resistor at the same corner). A current source into ng injects at the same point.
 xrcopy rtest 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=100
 Vrtest rtest 0 dc 0.01
-Iinj xdut.nb xdut.ng dc 0 ac 1
+Ivolt xdut.nb xdut.ng dc 0 ac 1
+Icurr 0 xdut.ng dc 0 ac 0
 
 .control
 set num_threads=1
@@ -34,9 +37,21 @@ end
 let rgate = 0.01/abs(i(Vrtest))
 set rgate_value = "$&rgate"
 
-* LOOP GAIN
+* VOLTAGE INJECTION
+* Tv = -v(driving side)/v(ng), with the driving side at v(ng) - vinj.
 ac dec 50 1 100meg
-let tloop = $rgate_value/v(xdut.ng) - 1
+let tv = $rgate_value/v(xdut.ng) - 1
+
+* CURRENT INJECTION
+* Ti = current into xrg from ng over current into the gate side of ng.
+alter Ivolt acmag=0
+alter Icurr acmag=1
+ac dec 50 1 100meg
+let iy = (v(xdut.ng) - v(xdut.nb))/$rgate_value
+let ti = iy/(1 - iy)
+
+* LOOP GAIN
+let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(tloop)
 let tphase = cph(tloop)*180/pi
 let phase_dc = tphase[0]
@@ -53,7 +68,19 @@ if fc < 0
 end
 meas ac phase_fc find tphase at=$&fc
 let pm = 180 + phase_fc
+
+* VOLTAGE INJECTION ALONE, FOR COMPARISON
+let tvmag = mag(ac1.tv)
+let tvphase = cph(ac1.tv)*180/pi
+let fcv = -1
+meas ac fcv when tvmag=1 fall=1
+let pmv = -1
+if fcv > 0
+  meas ac phase_fcv find tvphase at=$&fcv
+  let pmv = 180 + phase_fcv
+end
 echo loop gain at dc $&gain_dc, crossover $&fc Hz
+echo voltage injection alone: crossover $&fcv Hz, margin $&pmv deg
 echo pm_deg = $&pm
 .endc
 .end
