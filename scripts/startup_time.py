@@ -66,10 +66,10 @@ def main():
 
     # Each figure is printed on its own, so one that cannot be measured does not hide the others.
     failed = []
-    for name, measure, digits in (("period_ratio", settled_ratio, 4), ("time_ms", startup_time_ms, 4),
-                                  ("settle_ms", settling_time_ms, 4)):
+    for name, measure in (("period_ratio", settled_ratio), ("time_ms", startup_time_ms),
+                          ("settle_ms", settling_time_ms)):
         try:
-            print(f"{name} = {measure(time, clk, reference, vdd):.{digits}f}")
+            print(f"{name} = {measure(time, clk, reference, vdd):.4f}")
         except WaveformError as error:
             failed.append(f"{name}: {error}")
     if failed:
