@@ -97,3 +97,53 @@ Latches in the noise operating point
    The jitter bench's operating point found all three latches metastable (q at 0.67 V) with
    nodesets, and the charging stage latched on. Noiseless 1 kOhm resistors now hold the two
    other stages and the charging stage's q in their states.
+
+Bench and script repairs
+------------------------
+
+Figures in this section are from the schematic with estimated wire loads, each from
+``signoff sim signoff/foyertimer.toml BENCH --corner CORNER`` at the corner named.
+
+Unequal step errors in the fit points
+   char scaled its maximum step with the expected period (109 to 224 ns), and the period moves
+   by about 0.2 % over that range, so the fit points carried unequal errors. Every period run now
+   uses 25 ns, where halving the step moves the period by 0.004 % (the note on the maximum time
+   step of the period runs has the study). This replaces the 0.1 us noted above for char alone.
+   At tt, char's trim_freq moved from 8.0099 to 8.0066 kHz and supply_sens from 0.54 to 0.44 %/V,
+   and at ff_hot the fitted T0 from 16.8 to 12.5 us.
+
+Short first wake intervals
+   The startup bench judged only the first period within 5 %, at 0.71 ms at tt, while the bias
+   lines kept the period short for about another 0.4 ms. It now also prints settle_ms, the time
+   from the start of the ramp until every later period is within 0.1 % of the one-stage-on copy
+   (1.082 ms at tt, 1.060 ms at ss_cold and 1.132 ms at ff_hot), held by the row startup_settle
+   to 2 ms. The window was cut from 3 to 2.5 ms, which still holds that limit and three periods
+   after it at ss_cold.
+
+Cell library by install path
+   The decks and char named the standard-cell SPICE by this machine's install path. The library
+   now comes from the configuration's [spice] include through $PDK_ROOT, and char fails when
+   PDK_ROOT is unset or the header lacks the library. ngspice then warns that
+   sky130_fd_sc_hd__inv_1 is defined twice, because signoff also writes the cells that a bench
+   uses into its netlist. The two definitions are the kit's own and equal.
+
+Leakage probes by instance name
+   leak_pct probed xmpt2 and xmnr1 by their schematic names, which an extracted ft_ring does not
+   keep. char now finds the thyristor PMOS of stage 2 and the reset NMOS of stage 1 in the
+   simulated netlist by model and terminals, sums parallel fingers, and fails when either is
+   missing. The figure at tt is unchanged (2.09e-5 % of the leg current).
+
+Loop gain from voltage injection alone
+   iref_loop injected one voltage across xrg, which reads the loop gain exactly only where the
+   impedance behind the injection is far below the one ahead of it. nb and the gate of xmn2 are
+   both high-impedance nodes, so the margin read about 2 deg high. The bench now combines voltage
+   and current injection at the ng end of xrg (Middlebrook's method). Breaking the loop at the nb
+   end instead gave the same margin at tt (69.709 against 69.708 deg).
+
+   ================ ======================= ============================
+   Corner           Voltage injection (deg) Voltage and current (deg)
+   ================ ======================= ============================
+   tt               71.78                   69.71
+   ss_cold          71.79                   69.84
+   ff_hot           73.50                   71.25
+   ================ ======================= ============================
