@@ -97,3 +97,19 @@ Latches in the noise operating point
    The jitter bench's operating point found all three latches metastable (q at 0.67 V) with
    nodesets, and the charging stage latched on. Noiseless 1 kOhm resistors now hold the two
    other stages and the charging stage's q in their states.
+
+Crossings
+---------
+
+Reference start, hot
+   From its zero-current state, ft_iref settled to within 5 % of its current in 540 us at sf, 70 C,
+   1.98 V, in 543 us at sf, 70 C, 1.62 V and in 572 us at ff, 70 C, 1.98 V with res and cap high,
+   against 500 us. The boost leaves the PMOS gate line far below its operating point, and the line
+   then returns at the rate of the diode's own transconductance, in about three time constants
+   C/gm whatever the size or length of the boost. Hot, the reference runs at 6.6 to 7.2 nA, so
+   the tail is longest there. The diode, output, feedback and detector devices of ft_iref are now
+   L 16 instead of L 20 with unchanged widths, which keeps every mirror ratio and cuts the gate
+   line by a fifth. The same crossings settle in 405, 408 and 424 us, and the locked corners in 278,
+   275 and 327 us (tt, ss_cold, ff_hot). The frequency sigma at tt rose from 0.526 % to 0.552 % and
+   the frequency at code 28 from 8.012 to 8.020 kHz. Each crossing is kept as the row
+   cross_iref_start.
