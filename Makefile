@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/foyertimer.toml
 SV_MODEL := $(wildcard model/*.sv)
 
-.PHONY: all build typical test signoff clean
+.PHONY: all build typical test signoff crossings clean
 
 all: build test
 
@@ -20,6 +20,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Short benches at the crossings, outside CI; doc/crossings.rst records the results.
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

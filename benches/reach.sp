@@ -1,0 +1,82 @@
+foyertimer trim reach, codes 0 and 63 into a standard-cell load
+.include $ROOT/spice/foyertimer.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* SUPPLY
+vsup vsup 0 {vdd}
+rsup vsup vdd 10
+vload vload 0 {vdd}
+
+* TRIM CODE
+* Codes 0 and 63 set all six bits alike. Every pin has 1 kOhm to one rail and 1 TOhm to the
+* other. A .param is fixed when the deck is read, so the control block swaps the two values with
+* alterparam and reset, which keeps the run's mismatch draw and starts again from the .ic state.
+.param rlow=1k rhigh=1T
+rlow0 trim0 0 {rlow}
+rlow1 trim1 0 {rlow}
+rlow2 trim2 0 {rlow}
+rlow3 trim3 0 {rlow}
+rlow4 trim4 0 {rlow}
+rlow5 trim5 0 {rlow}
+rhigh0 trim0 vdd {rhigh}
+rhigh1 trim1 vdd {rhigh}
+rhigh2 trim2 vdd {rhigh}
+rhigh3 trim3 vdd {rhigh}
+rhigh4 trim4 vdd {rhigh}
+rhigh5 trim5 vdd {rhigh}
+
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer
+xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
+
+* START STATE, STAGE 0 ON
+.ic v(xdut.xring.n0)={vdd} v(xdut.q0)=0 v(xdut.xring.qb0)={vdd}
+.ic v(xdut.xring.n1)=0 v(xdut.xring.q1)={vdd} v(xdut.xring.qb1)=0
+.ic v(xdut.xring.n2)=0 v(xdut.xring.q2)={vdd} v(xdut.xring.qb2)=0
+
+.control
+set num_threads=1
+save v(clk) v(vsup) v(trim5)
+
+* CODE 0
+tran 20n 1.4m 0 0.1u
+let vmid = v(vsup)[0]/2
+let code_level = v(trim5)[0]
+echo trim pins at $&code_level V
+let tstart = -1
+let tstop = -1
+meas tran tstart when v(clk)=$&vmid rise=2
+meas tran tstop when v(clk)=$&vmid rise=5
+if tstart < 0 or tstop < 0
+  echo error: code 0 gave fewer than five rising edges
+  quit 1
+end
+let freq_code0_khz = 3e-3/(tstop - tstart)
+echo "freq_code0_khz = $&freq_code0_khz"
+set freq_code0 = "$&freq_code0_khz"
+
+* CODE 63
+alterparam rlow=1T
+alterparam rhigh=1k
+reset
+tran 20n 0.8m 0 0.1u
+let vmid = v(vsup)[0]/2
+let code_level = v(trim5)[0]
+echo trim pins at $&code_level V
+let tstart = -1
+let tstop = -1
+meas tran tstart when v(clk)=$&vmid rise=2
+meas tran tstop when v(clk)=$&vmid rise=5
+if tstart < 0 or tstop < 0
+  echo error: code 63 gave fewer than five rising edges
+  quit 1
+end
+let freq_code63_khz = 3e-3/(tstop - tstart)
+echo "freq_code63_khz = $&freq_code63_khz"
+
+* REACH BEYOND 8 KHZ
+let reach_low_pct = 100*(8 - $freq_code0)/8
+let reach_high_pct = 100*(freq_code63_khz - 8)/8
+echo "reach_low_pct = $&reach_low_pct"
+echo "reach_high_pct = $&reach_high_pct"
+.endc
+.end
