@@ -113,3 +113,9 @@ Reference start, hot
    275 and 327 us (tt, ss_cold, ff_hot). The frequency sigma at tt rose from 0.526 % to 0.552 % and
    the frequency at code 28 from 8.012 to 8.020 kHz. Each crossing is kept as the row
    cross_iref_start.
+
+Temperature after trim at sf
+   At sf (slow NMOS, fast PMOS) the frequency after trim falls 8.03 % from its 27 C value at 70 C
+   and 1.62 V, against 8 %. fs deviates 1.83 % and the locked corners at most 5.15 %. The cause
+   has not been isolated and nothing was changed for it. The case is kept as the row
+   cross_temp_dev.

@@ -12,8 +12,8 @@ ROOT = Path(__file__).absolute().parents[1]
 CONFIG = "benches/crossings_all.toml"
 OUT = Path("build/crossings")
 
-TEMPERATURE_CROSSINGS = ["sf_cold", "sf_cold_1v98", "sf_hot", "sf_hot_1v62",
-                         "fs_cold", "fs_cold_1v98", "fs_hot", "fs_hot_1v62", "ff_hot_1v62"]
+TEMPERATURE_CROSSINGS = ["sf_nominal", "sf_cold", "sf_cold_1v98", "sf_hot", "sf_hot_1v62",
+                         "fs_nominal", "fs_cold", "fs_cold_1v98", "fs_hot", "fs_hot_1v62", "ff_hot_1v62"]
 PASSIVE_CROSSINGS = ["ss_rc_low", "ff_rc_high", "ss_rc_low_cold", "ff_rc_high_hot"]
 EVERY_CROSSING = PASSIVE_CROSSINGS + TEMPERATURE_CROSSINGS
 
@@ -27,9 +27,14 @@ PLAN = [
     ("reach", ["ss_rc_low", "ff_rc_high"], ["freq_code0_khz", "freq_code63_khz", "reach_low_pct", "reach_high_pct"]),
     ("startup", ["ss_rc_low_cold", "sf_cold", "fs_cold", "sf_hot", "ff_rc_high_hot", "ff_hot_1v62"],
      ["time_ms", "period_ratio"]),
+    ("char", ["sf_nominal", "fs_nominal"], ["freq_khz", "trim_code", "supply_pct_per_v", "temp_dev_pct"]),
 ]
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+# char runs its own simulations in parallel, so its corners go one at a time.
+SERIAL = {"char"}
+
+# A row with "at" adds its point to the corner: "char sf_nominal temp=27 vdd=1.8: ..."
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=[^\s:]+)*): (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PAIR = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?$")
 
@@ -65,7 +70,7 @@ def parse_figures(text, bench, corners, names):
             raise CrossingError(f"{bench}: figures for corner '{corner}', which was not asked for")
         if corner in printed:
             raise CrossingError(f"{bench} {corner}: figures printed twice")
-        printed[corner] = match[3]
+        printed[corner] = match[4]
     figures, failures = {}, {}
     for corner in corners:
         if corner not in printed:
@@ -103,6 +108,7 @@ def run_bench(bench, corners, jobs):
 
 
 def main(arguments):
+    os.environ.setdefault("CHAR_JOBS", "2")
     jobs = os.environ.get("CROSSING_JOBS", "2")
     if not jobs.isdigit() or int(jobs) < 1:
         raise CrossingError(f"CROSSING_JOBS must be a positive count, not '{jobs}'")
@@ -115,10 +121,14 @@ def main(arguments):
     for bench, corners, names in PLAN:
         if bench not in chosen:
             continue
-        status, text = run_bench(bench, corners, int(jobs))
+        status, text = run_bench(bench, corners, 1 if bench in SERIAL else int(jobs))
         figures, failed = parse_figures(text, bench, corners, names)
-        for corner, values in figures.items():
-            rows += [(bench, corner, name, value) for name, value in values.items()]
+        found = [(bench, corner, name, value) for corner, values in figures.items() for name, value in values.items()]
+        with open(ROOT / OUT / f"{bench}.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["bench", "corner", "figure", "value"])
+            writer.writerows(found)
+        rows += found
         failures += [f"{bench} {corner}: {reason}" for corner, reason in failed.items()]
         judged = row_verdicts(text)
         # signoff sim exits with 1 on a missed row as well
@@ -126,10 +136,6 @@ def main(arguments):
             failures.append(f"{bench}: signoff sim exited with {status}, see {OUT / bench}.log")
         verdicts += judged
 
-    with open(ROOT / OUT / "figures.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["bench", "corner", "figure", "value"])
-        writer.writerows(rows)
     for bench, corner, name, value in rows:
         print(f"{bench:11s} {corner:15s} {name:16s} {value:.6g}")
     print("\n".join(verdicts))

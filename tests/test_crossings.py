@@ -43,6 +43,13 @@ def test_other_bench_lines_are_left_alone():
     assert failures == {} and figures["ss_rc_low"]["reach_low_pct"] == 1.74
 
 
+def test_point_after_the_corner():
+    text = "char sf_nominal temp=27 vdd=1.8: freq_khz=7.9693, trim_code=33, temp_dev_pct=8.0318\n"
+    figures, failures = parse_figures(text, "char", ["sf_nominal"], ["trim_code", "temp_dev_pct"])
+    assert failures == {}
+    assert figures["sf_nominal"] == {"trim_code": 33, "temp_dev_pct": 8.0318}
+
+
 def test_missing_corner_is_a_failure():
     figures, failures = parse(OUTPUT, ["ss_rc_low", "ff_rc_high", "sf_hot"])
     assert failures == {"sf_hot": "no output"}
@@ -123,7 +130,7 @@ def fake_runs(monkeypatch, tmp_path, texts):
 def test_all_figures_and_rows_met(monkeypatch, tmp_path):
     fake_runs(monkeypatch, tmp_path, {"osc": (0, OUTPUT)})
     assert crossings.main([]) == 0
-    assert "osc,ff_rc_high,freq_khz,6.17" in (tmp_path / crossings.OUT / "figures.csv").read_text()
+    assert "osc,ff_rc_high,freq_khz,6.17" in (tmp_path / crossings.OUT / "osc.csv").read_text()
 
 
 def test_missed_row_is_relayed(monkeypatch, tmp_path):
