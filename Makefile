@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/foyertimer.toml
 SV_MODEL := $(wildcard model/*.sv)
 
-.PHONY: all build typical test signoff layout layout_png clean
+.PHONY: all build typical test signoff layout layout_png crossings clean
 
 all: build test
 
@@ -27,6 +27,10 @@ layout_png: layout
 
 signoff:
 	signoff run $(CONFIG)
+
+# Short benches at the crossings, outside CI; doc/crossings.rst records the results.
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
