@@ -25,7 +25,7 @@ xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(clk) v(vsup) i(vsup)
-tran 20n 700u 0 0.1u
+tran 20n 850u 0 0.1u
 let vmid = v(vsup)[0]/2
 let vlow = v(vsup)[0]*0.1
 let vhigh = v(vsup)[0]*0.9

@@ -216,6 +216,8 @@ RIGHT_EDGE = ARRAY_X + 10 * UNIT_L + 11 * ARRAY_SD + 4.6
 
 DIODE_X = 22.0
 STAGE_X = (28.0, 72.0, 116.0)
+N_CAP_LENGTH = 18.33
+N_CAP_LENGTH_FIRST = 17.55     # 4 % short, so the ring leaves the symmetric mode
 BUS_X = (26.5, 160.5)
 
 # Unit order, dummies at both ends. D is the diode, A B C are legs 0 1 2.
@@ -392,7 +394,7 @@ def build():
     # STAGES AND CASCODES
     drops = {}
     for k, x0 in enumerate(STAGE_X):
-        drops[f"ml{k}"] = stage(k, x0, 18.1 if k == 0 else 18.9)
+        drops[f"ml{k}"] = stage(k, x0, N_CAP_LENGTH_FIRST if k == 0 else N_CAP_LENGTH)
     _, drops["md"] = cascode(DIODE_X, "md", "iin", centre_up=True)
     for net, y in BUS_Y.items():
         rect("met2", BUS_X[0], y - 0.2, BUS_X[1], y + 0.2)
