@@ -1,4 +1,6 @@
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/foyertimer.toml
 SV_MODEL := $(wildcard model/*.sv)
 
@@ -28,9 +30,16 @@ layout_png: layout
 signoff:
 	signoff run $(CONFIG)
 
-# Short benches at the crossings, outside CI; doc/crossings.rst records the results.
+# Short benches at the crossings, outside CI; doc/crossings.rst records the results. Each bench
+# leaves its figures in build/crossings/BENCH/spec/values.csv.
+CROSSINGS := benches/crossings_all.toml
+EVERY_CROSSING := ss_rc_low,ff_rc_high,ss_rc_low_cold,ff_rc_high_hot,sf_nominal,sf_cold,sf_cold_1v98,sf_hot,sf_hot_1v62,fs_nominal,fs_cold,fs_cold_1v98,fs_hot,fs_hot_1v62,ff_hot_1v62
 crossings:
-	$(PYTHON) scripts/crossings.py
+	mkdir -p build/crossings
+	signoff sim $(CROSSINGS) iref_start iref_loop osc --corner $(EVERY_CROSSING) --out build/crossings/short | tee build/crossings/short.log
+	signoff sim $(CROSSINGS) reach --corner ss_rc_low,ff_rc_high --out build/crossings/reach | tee build/crossings/reach.log
+	signoff sim $(CROSSINGS) startup --corner ss_rc_low_cold,sf_cold,fs_cold,sf_hot,ff_rc_high_hot,ff_hot_1v62 --out build/crossings/startup | tee build/crossings/startup.log
+	signoff sim $(CROSSINGS) char --corner sf_nominal,fs_nominal --out build/crossings/char | tee build/crossings/char.log
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 foyertimer trim reach, codes 0 and 63 into a standard-cell load
 .include $ROOT/spice/foyertimer.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLY
 vsup vsup 0 {vdd}

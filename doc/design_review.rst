@@ -100,3 +100,100 @@ Second review
        coverage of 2.9 % beyond three sigma. The reference's boost slews the gate lines, and
        start-up is 0.75 ms at worst.
      - freq_sigma, goal trim_cover_pct, startup
+
+Repairs of the first cut
+------------------------
+
+These faults were found by reading the first cut and its runs. Each fix below held in the runs
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - char scaled its maximum step with the period (109 to 224 ns), and the period moves by
+       about 0.2 % over that range, so the fit points carried unequal errors against the model's
+       0.3 %.
+     - misses a row
+     - One fixed step of 25 ns for every period run. Halving it moves the period by 0.004 %.
+     - the study in the note on the maximum time step, char rows
+   * - After a 100 us ramp the bias lines take about a millisecond more to bring the period
+       within 0.1 %, so a wake counter's first intervals run short.
+     - costs margin
+     - The startup bench prints settle_ms, and its window is cut from 3 to 2.5 ms.
+     - own row startup_settle (at most 2 ms)
+   * - The decks and char named the standard-cell SPICE by this machine's install path.
+     - breaks elsewhere
+     - The library comes from the configurations' [spice] include under $PDK_ROOT, and scripts
+       fail when PDK_ROOT is unset.
+     - tests/test_char.py, tests/test_xhigh_tc.py
+   * - leak_pct probed two devices by schematic instance names, which an extracted ft_ring does
+       not keep, so every char row would fail on the layout.
+     - misses a row
+     - char finds the devices in the simulated netlist by model and terminals, sums parallel
+       fingers, and fails loudly where one is missing.
+     - own row leak, on the extracted ring; tests/test_char.py with an extracted-form netlist
+   * - iref_loop injected one voltage across the gate resistor, which reads the loop gain exactly
+       only where the impedance behind the injection is far below the one ahead of it.
+     - misreads a row
+     - Voltage and current injection combined (Middlebrook's method). The margin read about 2 deg
+       lower, and the worst corner stays tt.
+     - iref_loop
+   * - The locked corners do not bracket the frequency. ss with res and cap low and ff with res and
+       cap high left 1.6 and 1.7 % of trim reach on the schematic, against three sigma of 1.66 %.
+     - misses the coverage goal
+     - The n capacitors were re-centred on the first extraction (18.33 um, stage 0 17.55 um),
+       where the fixed wiring also narrows the passive spread.
+     - signoff/crossings.toml rows cross_reach_low and cross_reach_high, goal cross_cover_pct
+   * - ft_iref settled in 540 to 572 us from its zero-current state at sf and 70 C and at ff,
+       70 C with res and cap high, against 500 us.
+     - misses a row
+     - The PMOS mirror devices of ft_iref are L 16 instead of L 20 with the same widths.
+     - signoff/crossings.toml row cross_iref_start
+
+Review of the remaining plan
+----------------------------
+
+The layout, model and logic parts of the plan were reviewed against the built first cut. Five
+faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model's row away from the trim point, counted over the end codes, fails by
+       construction. T0 + K/r fitted over eight codes reads 3.3 % long at code 63 at ff_hot.
+     - misses a row
+     - model_else counts only the supply and temperature points at the chosen code. The end-code
+       errors are printed unjudged, and the datasheet states the model's code range.
+     - model_else (the timed model is not built yet, listed in signoff/pending)
+   * - A re-centre on the schematic is undone by routing on the n nodes, where 4 fF moves the
+       period 0.5 %.
+     - misses the coverage goal
+     - Each leg's cascode sits beside its stage, so the long route carries ml. The re-centre was
+       made on the first extraction.
+     - the note on the ft_ring layout, signoff/crossings.toml reach rows and goal
+   * - A configuration of the crossings cannot hold coverage against a sigma that it does not
+       measure, because a goal sees only its own run.
+     - misses the coverage goal
+     - signoff/crossings.toml has a tt corner for one 30-sample sigma row, the two-code reach
+       bench at the crossing corners, and its own goal.
+     - goal cross_cover_pct
+   * - A 50 ns step everywhere doubles osc and startup, and with the extraction and two more
+       configurations CI reaches 24 to 34 minutes.
+     - costs CI time
+     - The fine step runs in char's period runs alone, and the startup window is 2.5 ms.
+     - CI's wall time
+   * - No fault shows a model figure moving, because a fault reruns only its own row.
+     - hides a fault
+     - A second fault entry with the trim-leg patch fails trim_freq, where the model's code
+       saturates at ss_cold.
+     - not built yet; it comes with the timed model (listed in signoff/pending)

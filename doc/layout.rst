@@ -58,7 +58,9 @@ Stages
 ------
 
 The three stages are one drawing placed at x = 28, 72 and 116 um. Only the capacitor of stage 0
-differs (18.9 by 18.1 um against 18.9 by 18.9), as in the schematic. Each leg's cascode pair
+differs (18.9 by 17.55 um against 18.9 by 18.33), as in the schematic. The n capacitors were
+18.9 by 18.9 um (stage 0 18.1) in the first cut. They were shortened on the first extraction to
+re-centre the untrimmed frequency, which the wiring on n had moved 2.3 % slower at tt. Each leg's cascode pair
 sits at the right of its stage, so n stays inside the stage: the cascode's shared drain, mpt's
 drain, mnt's gate, mnr's drain and the capacitor's top plate meet on an 18.7 um met2 segment.
 
@@ -85,7 +87,8 @@ Route capacitance
 -----------------
 
 The estimates are hand figures from the floor plan with the area, fringe and overlap
-coefficients of the kit's Magic extraction. The extracted figures are the total wiring
+coefficients of the kit's Magic extraction. They were made after the first drawing had been
+extracted, not before it. The extracted figures are the total wiring
 capacitance of each net in the C-only extraction of ``signoff extract signoff/ft_ring.toml
 ft_ring``, to every other net.
 
@@ -112,19 +115,23 @@ Results
 The own row of ``signoff/ft_ring.toml`` runs ft_ring alone from 9.8 nA (the trim's output at
 code 28) with 100 GOhm in parallel, with q0 into ft_schmitt and its clock into a
 sky130_fd_sc_hd__inv_1, and prints the frequency over two periods after an .ic start. Figures
-from ``signoff sim signoff/ft_ring.toml ring_period --corner C`` (extracted) and the same with
-``--schematic``:
+from ``signoff sim signoff/ft_ring.toml ring_period`` (extracted) and the same with
+``--schematic``, both with the re-centred capacitors:
 
 =========  ===========  ==========  ==========  ====================
 Corner     Schematic    Extracted   Change      Bounds (kHz)
 =========  ===========  ==========  ==========  ====================
-tt         7.994 kHz    7.808 kHz   -2.3 %      6.2 to 10.8
-ss_cold    6.607 kHz    6.468 kHz   -2.1 %      6.2 to 10.8
-ff_hot     10.243 kHz   9.970 kHz   -2.7 %      6.2 to 10.8
+tt         8.186 kHz    7.987 kHz   -2.4 %      6.2 to 10.8
+ss_cold    6.767 kHz    6.622 kHz   -2.1 %      6.2 to 10.8
+ff_hot     10.470 kHz   10.186 kHz  -2.7 %      6.2 to 10.8
 =========  ===========  ==========  ==========  ====================
 
-The bounds are the schematic's extremes widened by 5 % on each side, which is about 40 fF of
-wiring on each n. ``signoff run signoff/ft_ring.toml -j 2`` ends in SIGNOFF PASS: zero DRC
-errors in KLayout and Magic, an LVS match in netgen, the row met at the three corners on the
-extraction, and the planted fault ``cascode_gate_via`` (a via1 left out of leg 1's cascode gate)
-caught by LVS.
+The bounds are the first cut's schematic extremes (6.61 and 10.24 kHz) widened by 5 % on each
+side, which is about 40 fF of wiring on each n. ``signoff run signoff/ft_ring.toml`` ends in
+SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match in netgen, the row met at the
+three corners on the extraction, and the planted fault ``cascode_gate_via`` (a via1 left out of
+leg 1's cascode gate) caught by LVS.
+
+The wiring is a larger share of the n capacitance where the MIM is at its low corner, so the
+extraction slows ss with res and cap low more than ff with res and cap high. That narrows the
+spread that the trim must cover at the passive crossings (see the note on the crossings).
