@@ -14,7 +14,7 @@ build:
 	iverilog -g2012 -o build/model/ft_model.vvp $(SV_MODEL)
 
 # The oscillator at the typical corner: frequency, edge and power.
-typical:
+typical: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 test:
@@ -27,14 +27,14 @@ layout:
 layout_png: layout
 	$(PYTHON) layout/ft_ring_png.py build/gds/ft_ring.gds doc/ft_ring_layout.png
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	for config in signoff/foyertimer.toml signoff/ft_ring.toml signoff/crossings.toml; do signoff run $$config || exit 1; done
 
 # Short benches at the crossings, outside CI; doc/crossings.rst records the results. Each bench
 # leaves its figures in build/crossings/BENCH/spec/values.csv.
 CROSSINGS := benches/crossings_all.toml
 EVERY_CROSSING := ss_rc_low,ff_rc_high,ss_rc_low_cold,ff_rc_high_hot,sf_nominal,sf_cold,sf_cold_1v98,sf_hot,sf_hot_1v62,fs_nominal,fs_cold,fs_cold_1v98,fs_hot,fs_hot_1v62,ff_hot_1v62
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS) iref_start iref_loop osc --corner $(EVERY_CROSSING) --out build/crossings/short | tee build/crossings/short.log
 	signoff sim $(CROSSINGS) reach --corner ss_rc_low,ff_rc_high --out build/crossings/reach | tee build/crossings/reach.log

@@ -180,7 +180,20 @@ Reference start, hot
    cross_iref_start.
 
 Temperature after trim at sf
-   At sf (slow NMOS, fast PMOS) the frequency after trim falls 8.03 % from its 27 C value at 70 C
-   and 1.62 V, against 8 %. fs deviates 1.83 % and the locked corners at most 5.15 %. The cause
-   has not been isolated and nothing was changed for it. The case is kept as the row
-   cross_temp_dev.
+   At sf (slow NMOS, fast PMOS) the frequency after trim fell 8.03 % from its 27 C value at 70 C
+   and 1.62 V on the schematic, and 8.25 % on the extracted ring, against 8 %. At every corner the
+   ring ran slow when hot (4.6 % at tt, 5.2 % at ff_hot) and barely moved when cold, so the trip's
+   offset above Vgs1, which rises with temperature, over-compensated the resistor. xmn1 now has
+   three fingers instead of four, which raises Vgs1 and shrinks that offset, and the reference
+   resistor is 432.5 um a segment instead of 417.7 um to bring the current back. From char on the
+   extracted ring, the deviation after trim is 5.98 % at sf, 1.12 % at fs, 2.95 % at tt, 2.17 % at
+   ss_cold and 3.47 % at ff_hot. The sf case is kept as the row cross_temp_dev.
+
+Trim coverage at the passive crossings
+   On the schematic the trim reached 1.62 % below 8 kHz at ss with res and cap low and 1.68 % above
+   at ff with res and cap high, which together fall short of six sigma (3.31 %), so no centre met
+   the coverage goal. Two changes widened the reach. The wiring on n, a fixed capacitance, is a
+   larger share where the MIM is at its low corner, so the extraction slows the fast crossing more
+   than the slow one. The smaller temperature compensation above also makes the ring follow the
+   process corner less. With the n capacitors re-centred on the extraction (18.33 um, stage 0
+   17.55 um) the reaches are 2.16 % and 2.13 % (``signoff sim signoff/crossings.toml reach``).

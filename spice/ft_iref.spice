@@ -2,7 +2,9 @@
 .param LENGTH=432.5
 
 * REFERENCE CORE
-xmn1 nb va vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; three W 10 fingers, see below
+* Three fingers rather than four raise Vgs1 and shrink the trip's offset above it. With four, the
+* ring over-compensated the resistor hot, 8.2 % low after trim at sf and 70 C.
+xmn1 nb va vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=3 mult=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; L 2 for matching
 xmn2 pd ng va vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower, sets Vgs1 across R
 * Every loop of the core passes through this gate resistor, so the loop
 * bench injects across it. Its pole with the gate of xmn2 lies at a few MHz.
