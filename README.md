@@ -1,6 +1,6 @@
 # foyertimer
 
-foyertimer is an 8 kHz sleep-timer oscillator for SKY130, drawing about 240 nW from one 1.62 to 1.98 V
+foyertimer is an 8 kHz sleep-timer oscillator for SKY130, drawing about 250 nW from one 1.62 to 1.98 V
 supply. It times a radio's duty-cycled wake-ups while everything else is off. Three CMOS thyristor
 stages form a ring. Each stage's trigger node is charged from 0 V by a mirrored nanoamp current into a
 MIM capacitor, and the stage flips regeneratively when the node reaches the thyristor's trip voltage,
@@ -17,7 +17,16 @@ period follows R C times a ratio of two NMOS thresholds. A 6-bit trim sets the m
 ```
 
 The blocks pass currents rather than bias voltages. Each is one hand-written SPICE subcircuit in
-`spice/`, and `spice/foyertimer.spice` connects them.
+`spice/`, and `spice/foyertimer.spice` connects them. ft_ring, the core, is drawn by the klayout.db
+script `layout/ft_ring.py` (`make layout` writes `build/gds/ft_ring.gds`), and every run of the
+whole circuit simulates it from its C-only extraction. The other three blocks are simulated as
+schematics with estimated wire loads.
+
+![ft_ring layout, 181.2 by 78.8 um](doc/ft_ring_layout.png)
+
+The picture is made from the GDS by `make layout_png`. The mirror array is at the top, the three
+stages below it, with their MIM capacitors over the stage row. The note on the ft_ring layout
+has the floor plan, the common-centroid order and the route capacitance.
 
 ## Ports
 
@@ -29,33 +38,61 @@ The blocks pass currents rather than bias voltages. Each is one hand-written SPI
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no block is drawn yet), taken by
-`signoff run signoff/foyertimer.toml` on 2026-12-25 at the corners tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). The char bench runs each
-process corner at 1.8 V and 27 C and sweeps 1.62 to 1.98 V and 0 to 70 C itself.
+The figures below come from `.ci/run` on a clean clone on 2026-12-25, which runs `signoff run` on
+each configuration. In every row ft_ring is simulated from its C-only extraction and ft_iref,
+ft_trim and ft_schmitt from their schematics with estimated wire loads. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low).
+The char bench runs each process corner at 1.8 V and 27 C and sweeps 1.62 to 1.98 V and 0 to 70 C
+itself. The trim codes chosen by the fit are 28 at tt, 55 at ss_cold and 4 at ff_hot.
 
-| Row | Limit | Worst | Where |
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Frequency before trim, code 28 | 7.6 to 8.4 kHz | 8.017 kHz | 8.017 kHz | tt |
+| Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.111 ns | 0.153 ns | ss_cold |
+| Frequency sigma before trim, 30 mismatch samples | at most 5 % | 0.63 % | 0.63 % | tt |
+| Frequency after trim, model's fit and code | 7.88 to 8.12 kHz | 8.013 kHz | 7.973 kHz | ss_cold |
+| Supply sensitivity after trim | at most 3 %/V | 0.66 %/V | 0.81 %/V | ss_cold |
+| Deviation after trim over 0 to 70 C and supply | at most 8 % | 2.95 % | 3.47 % | ff_hot |
+| Trim reach below 8 kHz at code 0 | at least 0 % | 26.1 % | 4.86 % | ff_hot |
+| Trim reach above 8 kHz at code 63 | at least 0 % | 32.0 % | 5.46 % | ss_cold |
+| Trim coverage of corners plus three sigma (goal) | at least 0 | | 2.96 | all |
+| Total supply power | at most 500 nW | 250.0 nW | 250.0 nW | tt |
+| Total supply power, stretch | at most 250 nW | 250.04 nW, missed | | tt |
+| Start-up from a 100 us supply ramp | at most 2 ms | 0.654 ms | 0.720 ms | ff_hot |
+| Time until every period is within 0.1 % (own row) | at most 2 ms | 0.902 ms | 1.012 ms | ss_cold |
+| Settled period over a one-stage-on start (own row) | 0.95 to 1.05 | 1.000 | 1.000 | all |
+| Reference start from zero current, to 95 % | at most 500 us | 278 us | 319 us | ff_hot |
+| Reference loop phase margin | at least 45 deg | 73.1 deg | 73.1 deg | tt |
+| Thyristor PMOS leakage into n, 70 C, 1.98 V (own row) | at most 0.5 % of Ileg | 2.0e-5 % | 4.1e-5 % | ff_hot |
+| Period jitter, rms, estimate from .noise (stretch) | at most 0.1 % | 0.057 % | 0.057 % | tt |
+
+The leakage share is below the simulator's current resolution, so only its pass is meaningful.
+The settling row holds the bias lines, which keep the first periods short for about a millisecond
+after start-up, to the 2 ms start-up allowance, so a wake counter enabled after start-up counts
+periods within 0.1 %.
+
+`signoff/ft_ring.toml` signs off the drawn core alone: zero DRC errors in KLayout and Magic, an LVS
+match in netgen, and its own row, the frequency of ft_ring alone at 9.8 nA into the Schmitt trigger
+and its load, 6.2 to 10.8 kHz, met at 7.99 kHz (tt), 6.62 kHz (ss_cold) and 10.19 kHz (ff_hot) on
+the extraction. The layout is 14279 um2.
+
+`signoff/crossings.toml` keeps the crossings that needed a row, all run with the extracted ring:
+
+| Row | Limit | Figure | Corner |
 |---|---|---|---|
-| Frequency before trim, code 28 | 7.6 to 8.4 kHz | 8.012 kHz | tt |
-| Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.153 ns | ss_cold |
-| Frequency sigma before trim, 30 mismatch samples | at most 5 % | 0.53 % | tt |
-| Frequency after trim, model's fit and code | 7.88 to 8.12 kHz | 8.017 kHz | ff_hot (codes 28, 56, 4) |
-| Supply sensitivity after trim | at most 3 %/V | 1.02 %/V | ff_hot |
-| Deviation after trim over 0 to 70 C and supply | at most 8 % | 5.15 % | ff_hot |
-| Trim reach below 8 kHz at code 0 | at least 0 % | 4.49 % | ff_hot |
-| Trim reach above 8 kHz at code 63 | at least 0 % | 5.31 % | ss_cold |
-| Trim coverage of corners plus three sigma | at least 0 | 2.91 | all |
-| Total supply power | at most 500 nW (stretch 250) | 243.9 nW | tt |
-| Start-up from a 100 us supply ramp | at most 2 ms | 0.748 ms | ss_cold |
-| Settled period after power-up over a one-stage-on start | 0.95 to 1.05 | 1.0003 | tt |
-| Reference start from zero current, to 95 % | at most 500 us | 435 us | ff_hot |
-| Reference loop phase margin | at least 45 deg | 71.8 deg | tt |
-| Thyristor PMOS leakage into the charging node, 70 C, 1.98 V | at most 0.5 % of Ileg | 4.2e-5 % | ff_hot |
-| Period jitter, rms, estimate from .noise | at most 0.1 % (stretch) | 0.057 % | tt |
+| Trim reach below 8 kHz at code 0 | at least 0 % | 2.16 % | ss, res and cap low, 1.8 V, 27 C |
+| Trim reach above 8 kHz at code 63 | at least 0 % | 2.13 % | ff, res and cap high, 1.8 V, 27 C |
+| Frequency sigma, 30 samples | at most 5 % | 0.63 % | tt |
+| Coverage of both crossings plus three sigma (goal) | at least 0 | 0.24 | |
+| Reference start from zero current | at most 500 us | 412 us | ff, res and cap high, 1.98 V, 70 C |
+| Deviation after trim | at most 8 % | 5.98 % | sf, 1.8 V, 27 C, swept |
 
-Not built yet, and listed in `signoff/pending`: the timed real-number model and its two agreement
-rows, the wake counter with its bench, reset test and flow, the ft_ring layout with its extracted
-runs, and the crossings outside CI.
+Every other crossing was run once outside CI by `make crossings`, and the note on the crossings
+records each figure. All met their rows.
+
+Not built yet, and listed in `signoff/pending`: the timed real-number model with its two agreement
+rows and its fault, the wake counter with its bench, reset test, flow and fault, and the datasheet.
+The power stretch row is missed by 0.04 nW and gates nothing.
 
 ## Use
 
@@ -65,14 +102,21 @@ Two commands do everything on a fresh machine:
     bash .ci/run      # installs what it needs, builds, runs the tests and the whole sign-off
 
 `make test` runs the project's own tests alone (pytest), and `make signoff` the sign-off alone.
+`make layout` draws ft_ring, `make layout_png` its picture, and `make crossings` reruns the
+crossings outside CI (about 5 minutes on 8 cores). `.ci/run` takes about 7.5 minutes on 8 cores.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on these machines (`signoff help`). It runs
-every bench of `signoff/foyertimer.toml` at each corner, with a fixed-seed mismatch run, holds each
-figure to the specification's limits in `signoff/foyertimer.limits.toml`, and plants the faults listed
-there. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
-that failed stands in `signoff/pending`, which `.ci/run` prints.
+every bench of each configuration at each corner, with a fixed-seed mismatch run, holds each figure
+to its limits, and plants the faults listed there. `signoff/foyertimer.toml` holds the
+specification's rows (from the locked `signoff/foyertimer.limits.toml`), `signoff/ft_ring.toml` the
+drawn core's checks and `signoff/crossings.toml` the crossings. The last line of each run is its
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
+`signoff/pending`, which `.ci/run` prints. In the run above ft_ring.toml and crossings.toml end
+SIGNOFF PASS and foyertimer.toml SIGNOFF OPEN. The three planted faults are caught: a trim base leg
+of 60 units (freq_typ), a start-up pull-down gated from the wrong node (iref_start) and a via left
+out of leg 1's cascode gate in the layout (LVS).
 
 The simulator settings in the configuration apply to every run: gmin 1e-15 (the default 1e-12 S
 across each junction is a leak of the order of the signal at 10 nA), rshunt 1e12 (keeps the kit's
@@ -81,9 +125,13 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
 ## Files
 
     spice/      one block a file, and the top level foyertimer.spice
-    benches/    plain ngspice decks: osc (also power), startup, iref_start, iref_loop, jitter
-    scripts/    char.py (the trim fit and the after-trim rows), startup and jitter post-processing
+    layout/     ft_ring.py (the drawn core) and ft_ring_png.py (its picture)
+    benches/    plain ngspice decks: osc (also power), startup, iref_start, iref_loop, jitter,
+                ring_period (ft_ring alone), reach (codes 0 and 63); crossings_all.toml, the
+                configuration that make crossings runs outside CI
+    scripts/    char.py (the trim fit and the after-trim rows), startup and jitter post-processing,
+                step_study.py (the maximum-step study)
     model/      ft_trim_fit.sv, the trim fit and code choice run in Icarus by char.py
-    signoff/    configuration, the locked limits copy, pending
+    signoff/    configurations, the locked limits copy, pending
     tests/      pytest tests, their inputs in tests/cases, planted faults in tests/faults
-    doc/        design review, design failures
+    doc/        design review, design failures, layout, crossings, maximum step study
