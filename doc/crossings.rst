@@ -299,7 +299,7 @@ The first round ran on the schematic with estimated wire loads, before ft_ring w
 - The frequency after trim at sf fell 8.03 % at 70 C and 1.62 V (8.25 % once the ring was
   extracted), against 8 %. Every corner ran slow when hot and barely moved when cold, so the
   trip's offset above Vgs1 over-compensated the resistor. xmn1 of ft_iref has three fingers instead
-  of four and the reference resistor is 3.5 % longer. The case is kept as the row cross_temp_dev.
+  of four and the reference resistor is 4 % longer. The case is kept as the row cross_temp_dev.
 - The trim reached 1.62 % below 8 kHz at ss_rc_low and 1.68 % above at ff_rc_high, which together
   fall short of six sigma (3.31 %), so no centre could meet the coverage goal. The extraction
   slows the fast crossing more than the slow one, because the fixed wiring on n is a larger share

@@ -146,7 +146,7 @@ named.
    * - The locked corners do not bracket the frequency. ss with res and cap low and ff with res and
        cap high left 1.6 and 1.7 % of trim reach on the schematic, against three sigma of 1.66 %.
      - misses the coverage goal
-     - The n capacitors were re-centred on the first extraction (18.33 um, stage 0 17.55 um),
+     - The n capacitors were re-centred on the first extraction (18.21 um, stage 0 17.44 um),
        where the fixed wiring also narrows the passive spread. The reaches are 2.16 and 2.13 %.
      - signoff/crossings.toml rows cross_reach_low and cross_reach_high, goal cross_cover_pct
    * - ft_iref settled in 540 to 572 us from its zero-current state at sf and 70 C and at ff,
@@ -158,7 +158,7 @@ named.
        8 %. Every corner ran slow when hot, so the trip's offset above Vgs1 over-compensated the
        resistor.
      - misses a row
-     - xmn1 has three fingers instead of four, and the reference resistor is 3.5 % longer.
+     - xmn1 has three fingers instead of four, and the reference resistor is 4 % longer.
      - signoff/crossings.toml row cross_temp_dev, temp_dev
 
 Review of the remaining plan

@@ -185,7 +185,7 @@ Temperature after trim at sf
    ring ran slow when hot (4.6 % at tt, 5.2 % at ff_hot) and barely moved when cold, so the trip's
    offset above Vgs1, which rises with temperature, over-compensated the resistor. xmn1 now has
    three fingers instead of four, which raises Vgs1 and shrinks that offset, and the reference
-   resistor is 432.5 um a segment instead of 417.7 um to bring the current back. From char on the
+   resistor is 434.5 um a segment instead of 417.7 um to bring the current back. From char on the
    extracted ring, the deviation after trim is 5.98 % at sf, 1.12 % at fs, 2.95 % at tt, 2.17 % at
    ss_cold and 3.47 % at ff_hot. The sf case is kept as the row cross_temp_dev.
 
@@ -195,5 +195,5 @@ Trim coverage at the passive crossings
    the coverage goal. Two changes widened the reach. The wiring on n, a fixed capacitance, is a
    larger share where the MIM is at its low corner, so the extraction slows the fast crossing more
    than the slow one. The smaller temperature compensation above also makes the ring follow the
-   process corner less. With the n capacitors re-centred on the extraction (18.33 um, stage 0
-   17.55 um) the reaches are 2.16 % and 2.13 % (``signoff sim signoff/crossings.toml reach``).
+   process corner less. With the n capacitors re-centred on the extraction (18.21 um, stage 0
+   17.44 um) the reaches are 2.16 % and 2.13 % (``signoff sim signoff/crossings.toml reach``).

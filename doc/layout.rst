@@ -58,7 +58,7 @@ Stages
 ------
 
 The three stages are one drawing placed at x = 28, 72 and 116 um. Only the capacitor of stage 0
-differs (18.9 by 17.55 um against 18.9 by 18.33), as in the schematic. The n capacitors were
+differs (18.9 by 17.44 um against 18.9 by 18.21), as in the schematic. The n capacitors were
 18.9 by 18.9 um (stage 0 18.1) in the first cut. They were shortened on the first extraction to
 re-centre the untrimmed frequency, which the wiring on n had moved 2.3 % slower at tt. Each leg's cascode pair
 sits at the right of its stage, so n stays inside the stage: the cascode's shared drain, mpt's

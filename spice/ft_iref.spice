@@ -1,5 +1,5 @@
 .subckt ft_iref vdd vss iref
-.param LENGTH=432.5
+.param LENGTH=434.5
 
 * REFERENCE CORE
 * Three fingers rather than four raise Vgs1 and shrink the trip's offset above it. With four, the
