@@ -128,112 +128,112 @@ sky130_fd_sc_hd load (edge at most 1.5 ns; frequency and power untrimmed, judged
      - Edge (ns)
      - Power (nW)
    * - ss_rc_low
-     - 233.82
-     - 12.65
+     - 234.76
+     - 12.58
      - 71.0
-     - 10.620
+     - 10.619
      - 0.122
-     - 308.4
+     - 307.3
    * - ff_rc_high
-     - 326.53
-     - 8.10
+     - 327.86
+     - 8.05
      - 74.8
      - 6.205
      - 0.100
-     - 207.7
+     - 207.0
    * - ss_rc_low_cold
-     - 217.67
-     - 13.36
+     - 218.49
+     - 13.29
      - 69.4
-     - 10.582
-     - 0.153
-     - 262.8
+     - 10.585
+     - 0.154
+     - 262.1
    * - ff_rc_high_hot
-     - 411.90
-     - 6.78
+     - 413.75
+     - 6.75
      - 77.8
-     - 5.976
+     - 5.974
      - 0.092
-     - 227.1
+     - 226.3
    * - sf_nominal
-     - 303.91
-     - 9.02
+     - 305.12
+     - 8.97
      - 73.8
      - 7.648
      - 0.119
-     - 234.0
+     - 233.3
    * - sf_cold
-     - 273.73
-     - 9.75
+     - 274.77
+     - 9.70
      - 72.0
-     - 7.712
+     - 7.714
      - 0.155
-     - 202.2
+     - 201.6
    * - sf_cold_1v98
-     - 267.23
-     - 9.75
+     - 268.24
+     - 9.70
      - 71.9
-     - 7.731
-     - 0.097
-     - 285.2
+     - 7.732
+     - 0.096
+     - 284.4
    * - sf_hot
-     - 392.45
-     - 7.41
+     - 394.20
+     - 7.37
      - 77.0
-     - 7.211
+     - 7.209
      - 0.105
-     - 251.4
+     - 250.3
    * - sf_hot_1v62
-     - 395.40
-     - 7.41
+     - 397.14
+     - 7.37
      - 77.1
-     - 7.198
-     - 0.151
-     - 176.4
+     - 7.194
+     - 0.149
+     - 175.7
    * - fs_nominal
-     - 259.55
-     - 11.01
+     - 260.57
+     - 10.95
      - 72.4
-     - 8.352
-     - 0.105
-     - 265.6
+     - 8.353
+     - 0.104
+     - 264.7
    * - fs_cold
-     - 240.49
-     - 11.56
+     - 241.41
+     - 11.51
      - 70.7
-     - 8.260
-     - 0.125
-     - 225.1
+     - 8.262
+     - 0.124
+     - 224.4
    * - fs_cold_1v98
-     - 234.34
-     - 11.57
+     - 235.25
+     - 11.51
      - 70.6
-     - 8.276
+     - 8.278
      - 0.087
-     - 316.5
+     - 315.5
    * - fs_hot
-     - 307.15
-     - 9.77
+     - 308.44
+     - 9.72
      - 75.1
-     - 8.305
+     - 8.304
      - 0.097
-     - 300.7
+     - 299.7
    * - fs_hot_1v62
-     - 311.62
-     - 9.77
+     - 312.92
+     - 9.72
      - 75.1
      - 8.293
-     - 0.129
-     - 212.3
+     - 0.130
+     - 211.6
    * - ff_hot_1v62
-     - 321.92
-     - 9.63
+     - 323.32
+     - 9.57
      - 74.4
-     - 9.875
+     - 9.871
      - 0.123
-     - 226.0
+     - 225.2
 
-Every figure meets its row. The slowest start is 412 us at ff with res and cap high, hot.
+Every figure meets its row. The slowest start is 414 us at ff with res and cap high, hot.
 
 Trim reach
 ----------
@@ -246,13 +246,13 @@ reach_high_pct = 100 (f(code 63) - 8) / 8.
 ==========  ==============  ===============  ===============  ===============
 Corner      Code 0 (kHz)    Code 63 (kHz)    Below 8 kHz (%)  Above 8 kHz (%)
 ==========  ==============  ===============  ===============  ===============
-ss_rc_low   7.827           14.010           **2.158**        75.1
-ff_rc_high  4.582           8.171            42.7             **2.135**
+ss_rc_low   7.827           14.009           **2.158**        75.1
+ff_rc_high  4.583           8.172            42.7             **2.150**
 ==========  ==============  ===============  ===============  ===============
 
-The smaller reach, 2.13 %, is held against three sigma of the frequency at tt by the goal of
-``signoff/crossings.toml``. With the 30-sample sigma of the first cut's schematic (0.55 %), that
-leaves about 0.5 %.
+The smaller reach, 2.15 %, is held against three sigma of the frequency at tt by the goal of
+``signoff/crossings.toml``. With the 30-sample sigma of the extracted ring at tt (0.63 % in the
+first CI run on the extraction), that leaves about 0.25 %.
 
 Start-up
 --------
@@ -264,12 +264,12 @@ period is within 0.1 %, at most 2 ms).
 ================  ==============  =============  ==============
 Corner            Start-up (ms)   Period ratio   Settled (ms)
 ================  ==============  =============  ==============
-ss_rc_low_cold    0.535           0.9999         0.723
-sf_cold           0.669           1.0000         0.927
-fs_cold           0.645           1.0000         0.766
-sf_hot            0.795           1.0003         1.347
-ff_rc_high_hot    0.953           0.9998         1.120
-ff_hot_1v62       0.692           1.0000         0.994
+ss_rc_low_cold    0.534           1.0000         0.722
+sf_cold           0.668           1.0001         0.926
+fs_cold           0.644           1.0000         0.765
+sf_hot            0.791           1.0000         1.065
+ff_rc_high_hot    0.948           0.9999         1.114
+ff_hot_1v62       0.691           1.0000         0.993
 ================  ==============  =============  ==============
 
 After trim at sf and fs
@@ -281,8 +281,8 @@ itself. The deviation row allows 8 % and the supply row 3 %/V.
 ==========  =====  ==================  ================  ===============
 Corner      Code   After trim (kHz)    Supply (%/V)      Deviation (%)
 ==========  =====  ==================  ================  ===============
-sf_nominal  33     7.988               0.81              **5.98**
-fs_nominal  24     8.033               0.57              1.12
+sf_nominal  33     7.989               0.92              **6.02**
+fs_nominal  23     7.963               0.58              1.15
 ==========  =====  ==================  ================  ===============
 
 What missed, and what was mended
@@ -305,7 +305,7 @@ The first round ran on the schematic with estimated wire loads, before ft_ring w
   slows the fast crossing more than the slow one, because the fixed wiring on n is a larger share
   of a low-corner MIM, and the smaller temperature compensation makes the ring follow the process
   corner less. With the n capacitors re-centred on the extraction the reaches are 2.16 and
-  2.13 %, and the goal is met.
+  2.15 %, and the goal is met.
 - osc gave no figure at ff_rc_high and ff_rc_high_hot, because its 700 us window ended before the
   fifth rising edge near 6 kHz. The window is now 850 us.
 

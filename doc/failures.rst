@@ -142,6 +142,16 @@ Cell library by install path
    sky130_fd_sc_hd__inv_1 is defined twice, because signoff also writes the cells that a bench
    uses into its netlist. The two definitions are the kit's own and equal.
 
+False operating point in a char run
+   After the reference resistor was lengthened to 434.5 um a segment, the char run at tt,
+   1.62 V and 70 C gave one clock edge and stopped. Its operating point, found by dynamic gmin
+   stepping, had va at -0.86 V and the PMOS gate line at -0.72 V, a solution with no physical
+   meaning that the kit's behavioural res_xhigh_po body allows, and the mirrors then drove the
+   trigger nodes with microamps. A nodeset on va and pd did not move it. char's decks now set
+   gminsteps=0, so ngspice finds the operating point by source stepping, which gave va at 0.245 V
+   and a running ring there, and every char point at tt, ss_cold and ff_hot agrees with the
+   earlier runs within 0.01 %.
+
 Leakage probes by instance name
    leak_pct probed xmpt2 and xmnr1 by their schematic names, which an extracted ft_ring does not
    keep. char now finds the thyristor PMOS of stage 2 and the reset NMOS of stage 1 in the
@@ -186,8 +196,8 @@ Temperature after trim at sf
    offset above Vgs1, which rises with temperature, over-compensated the resistor. xmn1 now has
    three fingers instead of four, which raises Vgs1 and shrinks that offset, and the reference
    resistor is 434.5 um a segment instead of 417.7 um to bring the current back. From char on the
-   extracted ring, the deviation after trim is 5.98 % at sf, 1.12 % at fs, 2.95 % at tt, 2.17 % at
-   ss_cold and 3.47 % at ff_hot. The sf case is kept as the row cross_temp_dev.
+   extracted ring (``make crossings`` and the sign-off run), the deviation after trim is 6.02 % at
+   sf and 1.15 % at fs, and about 3 % at the locked corners. The sf case is kept as the row cross_temp_dev.
 
 Trim coverage at the passive crossings
    On the schematic the trim reached 1.62 % below 8 kHz at ss with res and cap low and 1.68 % above
@@ -196,4 +206,4 @@ Trim coverage at the passive crossings
    larger share where the MIM is at its low corner, so the extraction slows the fast crossing more
    than the slow one. The smaller temperature compensation above also makes the ring follow the
    process corner less. With the n capacitors re-centred on the extraction (18.21 um, stage 0
-   17.44 um) the reaches are 2.16 % and 2.13 % (``signoff sim signoff/crossings.toml reach``).
+   17.44 um) the reaches are 2.16 % and 2.15 % (``signoff sim signoff/crossings.toml reach``).
