@@ -251,8 +251,8 @@ ff_rc_high  4.583           8.172            42.7             **2.150**
 ==========  ==============  ===============  ===============  ===============
 
 The smaller reach, 2.15 %, is held against three sigma of the frequency at tt by the goal of
-``signoff/crossings.toml``. With the 30-sample sigma of the extracted ring at tt (0.63 % in the
-first CI run on the extraction), that leaves about 0.25 %.
+``signoff/crossings.toml``. With the 30-sample sigma of the extracted ring at tt (0.59 % in the
+sign-off run of ``signoff/crossings.toml``), that leaves 0.38 %.
 
 Start-up
 --------

@@ -196,8 +196,8 @@ Temperature after trim at sf
    offset above Vgs1, which rises with temperature, over-compensated the resistor. xmn1 now has
    three fingers instead of four, which raises Vgs1 and shrinks that offset, and the reference
    resistor is 434.5 um a segment instead of 417.7 um to bring the current back. From char on the
-   extracted ring (``make crossings`` and the sign-off run), the deviation after trim is 6.02 % at
-   sf and 1.15 % at fs, and about 3 % at the locked corners. The sf case is kept as the row cross_temp_dev.
+   extracted ring, the deviation after trim is 6.02 % at sf (6.04 % in the sign-off run) and 1.15 %
+   at fs from ``make crossings``, and 2.2 to 3.5 % at the locked corners in the sign-off run. The sf case is kept as the row cross_temp_dev.
 
 Trim coverage at the passive crossings
    On the schematic the trim reached 1.62 % below 8 kHz at ss with res and cap low and 1.68 % above

@@ -114,16 +114,17 @@ Results
 
 The own row of ``signoff/ft_ring.toml`` runs ft_ring alone from 9.8 nA (the trim's output at
 code 28) with 100 GOhm in parallel, with q0 into ft_schmitt and its clock into a
-sky130_fd_sc_hd__inv_1, and prints the frequency over two periods after an .ic start. Figures
-from ``signoff sim signoff/ft_ring.toml ring_period`` (extracted) and the same with
-``--schematic``, both with the re-centred capacitors:
+sky130_fd_sc_hd__inv_1, and prints the frequency over two periods after an .ic start. The extracted
+figures are from ``signoff run signoff/ft_ring.toml`` in a clean-clone run of ``.ci/run``, the
+schematic ones from ``signoff sim signoff/ft_ring.toml ring_period --schematic``, both with the
+re-centred capacitors:
 
 =========  ===========  ==========  ==========  ====================
 Corner     Schematic    Extracted   Change      Bounds (kHz)
 =========  ===========  ==========  ==========  ====================
-tt         8.186 kHz    7.987 kHz   -2.4 %      6.2 to 10.8
-ss_cold    6.767 kHz    6.622 kHz   -2.1 %      6.2 to 10.8
-ff_hot     10.470 kHz   10.186 kHz  -2.7 %      6.2 to 10.8
+tt         8.224 kHz    8.025 kHz   -2.4 %      6.2 to 10.8
+ss_cold    6.802 kHz    6.655 kHz   -2.2 %      6.2 to 10.8
+ff_hot     10.516 kHz   10.232 kHz  -2.7 %      6.2 to 10.8
 =========  ===========  ==========  ==========  ====================
 
 The bounds are the first cut's schematic extremes (6.61 and 10.24 kHz) widened by 5 % on each

@@ -47,23 +47,22 @@ itself. The trim codes chosen by the fit are 28 at tt, 55 at ss_cold and 4 at ff
 
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Frequency before trim, code 28 | 7.6 to 8.4 kHz | 8.017 kHz | 8.017 kHz | tt |
-| Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.111 ns | 0.153 ns | ss_cold |
-| Frequency sigma before trim, 30 mismatch samples | at most 5 % | 0.63 % | 0.63 % | tt |
-| Frequency after trim, model's fit and code | 7.88 to 8.12 kHz | 8.013 kHz | 7.973 kHz | ss_cold |
-| Supply sensitivity after trim | at most 3 %/V | 0.66 %/V | 0.81 %/V | ss_cold |
-| Deviation after trim over 0 to 70 C and supply | at most 8 % | 2.95 % | 3.47 % | ff_hot |
-| Trim reach below 8 kHz at code 0 | at least 0 % | 26.1 % | 4.86 % | ff_hot |
-| Trim reach above 8 kHz at code 63 | at least 0 % | 32.0 % | 5.46 % | ss_cold |
-| Trim coverage of corners plus three sigma (goal) | at least 0 | | 2.96 | all |
-| Total supply power | at most 500 nW | 250.0 nW | 250.0 nW | tt |
-| Total supply power, stretch | at most 250 nW | 250.04 nW, missed | | tt |
-| Start-up from a 100 us supply ramp | at most 2 ms | 0.654 ms | 0.720 ms | ff_hot |
-| Time until every period is within 0.1 % (own row) | at most 2 ms | 0.902 ms | 1.012 ms | ss_cold |
+| Frequency before trim, code 28 | 7.6 to 8.4 kHz | 8.018 kHz | 8.018 kHz | tt |
+| Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.110 ns | 0.153 ns | ss_cold |
+| Frequency sigma before trim, 30 mismatch samples | at most 5 % | 0.59 % | 0.59 % | tt |
+| Frequency after trim, model's fit and code | 7.88 to 8.12 kHz | 8.013 kHz | 7.976 kHz | ss_cold |
+| Supply sensitivity after trim | at most 3 %/V | 0.64 %/V | 0.87 %/V | ss_cold |
+| Deviation after trim over 0 to 70 C and supply | at most 8 % | 2.96 % | 3.50 % | ff_hot |
+| Trim reach below 8 kHz at code 0 | at least 0 % | 26.1 % | 4.87 % | ff_hot |
+| Trim reach above 8 kHz at code 63 | at least 0 % | 32.0 % | 5.48 % | ss_cold |
+| Trim coverage of corners plus three sigma (goal) | at least 0 | | 3.10 | all |
+| Total supply power | at most 500 nW (stretch 250) | 249.3 nW | 249.3 nW | tt |
+| Start-up from a 100 us supply ramp | at most 2 ms | 0.652 ms | 0.718 ms | ff_hot |
+| Time until every period is within 0.1 % (own row) | at most 2 ms | 0.900 ms | 0.920 ms | ff_hot |
 | Settled period over a one-stage-on start (own row) | 0.95 to 1.05 | 1.000 | 1.000 | all |
-| Reference start from zero current, to 95 % | at most 500 us | 278 us | 319 us | ff_hot |
+| Reference start from zero current, to 95 % | at most 500 us | 279 us | 321 us | ff_hot |
 | Reference loop phase margin | at least 45 deg | 73.1 deg | 73.1 deg | tt |
-| Thyristor PMOS leakage into n, 70 C, 1.98 V (own row) | at most 0.5 % of Ileg | 2.0e-5 % | 4.1e-5 % | ff_hot |
+| Thyristor PMOS leakage into n, 70 C, 1.98 V (own row) | at most 0.5 % of Ileg | 2.1e-5 % | 4.1e-5 % | ff_hot |
 | Period jitter, rms, estimate from .noise (stretch) | at most 0.1 % | 0.057 % | 0.057 % | tt |
 
 The leakage share is below the simulator's current resolution, so only its pass is meaningful.
@@ -73,7 +72,7 @@ periods within 0.1 %.
 
 `signoff/ft_ring.toml` signs off the drawn core alone: zero DRC errors in KLayout and Magic, an LVS
 match in netgen, and its own row, the frequency of ft_ring alone at 9.8 nA into the Schmitt trigger
-and its load, 6.2 to 10.8 kHz, met at 7.99 kHz (tt), 6.62 kHz (ss_cold) and 10.19 kHz (ff_hot) on
+and its load, 6.2 to 10.8 kHz, met at 8.03 kHz (tt), 6.66 kHz (ss_cold) and 10.23 kHz (ff_hot) on
 the extraction. The layout is 14279 um2.
 
 `signoff/crossings.toml` keeps the crossings that needed a row, all run with the extracted ring:
@@ -81,18 +80,18 @@ the extraction. The layout is 14279 um2.
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | Trim reach below 8 kHz at code 0 | at least 0 % | 2.16 % | ss, res and cap low, 1.8 V, 27 C |
-| Trim reach above 8 kHz at code 63 | at least 0 % | 2.13 % | ff, res and cap high, 1.8 V, 27 C |
-| Frequency sigma, 30 samples | at most 5 % | 0.63 % | tt |
-| Coverage of both crossings plus three sigma (goal) | at least 0 | 0.24 | |
-| Reference start from zero current | at most 500 us | 412 us | ff, res and cap high, 1.98 V, 70 C |
-| Deviation after trim | at most 8 % | 5.98 % | sf, 1.8 V, 27 C, swept |
+| Trim reach above 8 kHz at code 63 | at least 0 % | 2.15 % | ff, res and cap high, 1.8 V, 27 C |
+| Frequency sigma, 30 samples | at most 5 % | 0.59 % | tt |
+| Coverage of both crossings plus three sigma (goal) | at least 0 | 0.38 | |
+| Reference start from zero current | at most 500 us | 414 us | ff, res and cap high, 1.98 V, 70 C |
+| Deviation after trim | at most 8 % | 6.04 % | sf, 1.8 V, 27 C, swept |
 
 Every other crossing was run once outside CI by `make crossings`, and the note on the crossings
 records each figure. All met their rows.
 
 Not built yet, and listed in `signoff/pending`: the timed real-number model with its two agreement
 rows and its fault, the wake counter with its bench, reset test, flow and fault, and the datasheet.
-The power stretch row is missed by 0.04 nW and gates nothing.
+Both stretch rows are met, power by a narrow 0.7 nW.
 
 ## Use
 
@@ -103,7 +102,7 @@ Two commands do everything on a fresh machine:
 
 `make test` runs the project's own tests alone (pytest), and `make signoff` the sign-off alone.
 `make layout` draws ft_ring, `make layout_png` its picture, and `make crossings` reruns the
-crossings outside CI (about 5 minutes on 8 cores). `.ci/run` takes about 7.5 minutes on 8 cores.
+crossings outside CI (about 5 minutes on 8 cores). `.ci/run` takes about 8 minutes on 8 cores.
 
 ## Sign-off
 
