@@ -2,16 +2,18 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/foyertimer.toml
-SV_MODEL := $(wildcard model/*.sv)
+FIT_SOURCES := model/ft_trim_fit.sv model/ft_trim_fit_run.sv
+MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_run.sv
 
 .PHONY: all build typical test signoff layout layout_png crossings clean
 
 all: build test
 
-# Compiles every SystemVerilog source, so a syntax error stops the build.
+# The trim fit and the oscillator model, each with its runner.
 build:
 	mkdir -p build/model
-	iverilog -g2012 -o build/model/ft_model.vvp $(SV_MODEL)
+	iverilog -g2012 -s ft_trim_fit_run -o build/model/ft_trim_fit.vvp $(FIT_SOURCES)
+	iverilog -g2012 -s ft_osc_model_run -o build/model/ft_osc_model.vvp $(MODEL_SOURCES)
 
 # The oscillator at the typical corner: frequency, edge and power.
 typical: layout

@@ -54,4 +54,31 @@ package ft_trim_fit;
     return refit_low(code) + 2 * REFIT_HALF;
   endfunction
 
+  // PLUSARGS
+  // A value written with trailing text, or outside its range, stops the run.
+  function automatic int arg_code(input string name, input bit required, input int fallback);
+    string text, rest;
+    int value;
+    if (!$value$plusargs({name, "=%s"}, text)) begin
+      if (!required) return fallback;
+      $fatal(1, "missing +%s", name);
+    end
+    if ($sscanf(text, "%d%s", value, rest) != 1) $fatal(1, "+%s is not an integer: '%s'", name, text);
+    if (!code_valid(value)) $fatal(1, "+%s out of range: %0d", name, value);
+    return value;
+  endfunction
+
+  function automatic real arg_real(input string name, input bit required, input real fallback,
+                                   input real low, input real high);
+    string text, rest;
+    real value;
+    if (!$value$plusargs({name, "=%s"}, text)) begin
+      if (!required) return fallback;
+      $fatal(1, "missing +%s", name);
+    end
+    if ($sscanf(text, "%f%s", value, rest) != 1) $fatal(1, "+%s is not a number: '%s'", name, text);
+    if (value != value || value < low || value > high) $fatal(1, "+%s out of range: '%s'", name, text);
+    return value;
+  endfunction
+
 endpackage
