@@ -19,6 +19,8 @@ import char_measure as measure  # noqa: E402
 ROOT = Path(__file__).absolute().parents[1]
 TOP_NETLIST = ROOT / "spice" / "foyertimer.spice"
 FIT_SOURCES = [ROOT / "model" / "ft_trim_fit.sv", ROOT / "model" / "ft_trim_fit_run.sv"]
+MODEL_SOURCES = [ROOT / "model" / "ft_trim_fit.sv", ROOT / "model" / "ft_osc_model.sv",
+                 ROOT / "model" / "ft_osc_model_run.sv"]
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"   # under $PDK_ROOT
 
 NOMINAL_VDD = 1.8
@@ -217,7 +219,7 @@ class Bench:
         self.folder = Path(environment["SIGNOFF_DIR"]).absolute()
         self.res = environment["SIGNOFF_RES"]
         measure.xhigh_tc(NOMINAL_TEMP, self.res)
-        for path in (self.header, self.netlist, TOP_NETLIST, *FIT_SOURCES):
+        for path in (self.header, self.netlist, TOP_NETLIST, *FIT_SOURCES, *MODEL_SOURCES):
             if not path.is_file():
                 raise CharError(f"missing file {path}")
         check_cell_library(self.header, environment)
@@ -355,14 +357,22 @@ print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
 
     # FIT
     def compile_fit(self):
-        self.fit_program = self.folder / "ft_trim_fit.vvp"
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(self.fit_program), *map(str, FIT_SOURCES)],
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        if done.returncode != 0:
-            raise CharError("iverilog failed: " + (done.stderr or done.stdout).strip()[:300])
+        self.fit_program = compile_program(self.folder / "ft_trim_fit.vvp", "ft_trim_fit_run", FIT_SOURCES)
+        self.model_program = compile_program(self.folder / "ft_osc_model.vvp", "ft_osc_model_run", MODEL_SOURCES)
 
     def fit(self, code_a, period_a, code_b, period_b):
         return run_fit(self.fit_program, code_a, period_a, code_b, period_b, self.folder)
+
+    def model(self, parameters, code, vdd, temp):
+        return run_model(self.model_program, parameters, code, vdd, temp, self.folder)
+
+
+def compile_program(path, top, sources):
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(path), *map(str, sources)],
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise CharError("iverilog failed: " + (done.stderr or done.stdout).strip()[:300])
+    return path
 
 
 def run_fit(program, code_a, period_a, code_b, period_b, folder):
@@ -379,6 +389,67 @@ def run_fit(program, code_a, period_a, code_b, period_b, folder):
                 "refit_low": int(found["refit_low"]), "refit_high": int(found["refit_high"])}
     except (KeyError, ValueError):
         raise CharError("the trim fit printed no complete result") from None
+
+
+# MODEL
+def model_parameters(low, high, refit, period):
+    """Plusargs of ft_osc_model from the second fit's periods and the chosen code's spread."""
+    nominal = (NOMINAL_VDD, NOMINAL_TEMP)
+    return {"code_low": low, "period_low_us": refit[0], "code_high": high, "period_high_us": refit[1],
+            "supply_per_v": measure.supply_per_v(period, SUPPLIES[0], SUPPLIES[-1], nominal),
+            "cold_per_k": measure.temp_per_k(period, TEMPERATURES[0], nominal),
+            "hot_per_k": measure.temp_per_k(period, TEMPERATURES[-1], nominal)}
+
+
+def run_model(program, parameters, code, vdd, temp, folder):
+    """The model's period and chosen code at one point, from a timed run in Icarus."""
+    arguments = [f"+{name}={value!r}" for name, value in parameters.items()]
+    arguments += [f"+vdd={vdd!r}", f"+temp={temp!r}", f"+trim={code}"]
+    name = f"model_c{code}_{vdd:.2f}v_{temp}c".replace(".", "p")
+    try:
+        done = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True,
+                              cwd=folder, stdin=subprocess.DEVNULL, timeout=60)
+    except subprocess.TimeoutExpired:
+        raise CharError(f"the model ran past 60 s at {name}") from None
+    output = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(" ".join(arguments) + "\n" + output)
+    if done.returncode != 0 or re.search(r"^(FATAL|ERROR)", output, re.M):
+        raise CharError(f"the model failed at {name}: {output.strip().splitlines()[0] if output.strip() else 'no output'}")
+    found = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    try:
+        return float(found["period_us"]), int(found["code"])
+    except (KeyError, ValueError):
+        raise CharError(f"the model printed no period at {name}") from None
+
+
+def model_errors(bench, parameters, code, spread, ends, fit_codes):
+    """Signed model errors at the trim point, at the points that set no parameter, and at the end codes.
+
+    spread maps (vdd, temp) to the transistor period at the chosen code; ends holds the periods at CODES.
+    """
+    nominal = (NOMINAL_VDD, NOMINAL_TEMP)
+    setters = {(SUPPLIES[0], NOMINAL_TEMP): "sets the supply slope", (SUPPLIES[-1], NOMINAL_TEMP): "sets the supply slope",
+               (NOMINAL_VDD, TEMPERATURES[0]): "sets the cold slope", (NOMINAL_VDD, TEMPERATURES[-1]): "sets the hot slope"}
+    points = [(code, vdd, temp, transistor, "trim point" if (vdd, temp) == nominal else setters.get((vdd, temp), "judged"))
+              for (vdd, temp), transistor in spread.items()]
+    points += [(end_code, *nominal, transistor, f"end code {end_code}" + (", sets T0 and K" if end_code in fit_codes else ""))
+               for end_code, transistor in zip(CODES, ends)]
+
+    errors, record = {"judged": []}, []
+    for point_code, vdd, temp, transistor, role in points:
+        period, model_code = bench.model(parameters, point_code, vdd, temp)
+        if model_code != code:
+            raise CharError(f"the model chose code {model_code}, the fit {code}")
+        error = measure.error_pct(period, transistor)
+        say(f"model at code {point_code}, {vdd} V, {temp} C: {period:.4f} us against {transistor:.4f} us, "
+            f"{error:+.3f} % ({role})")
+        record.append({"code": point_code, "vdd": vdd, "temp": temp, "model_us": period,
+                       "transistor_us": transistor, "error_pct": error, "role": role})
+        if role == "judged":
+            errors["judged"].append(error)
+        else:
+            errors[role.split(",")[0]] = error
+    return errors, record
 
 
 def characterise(bench):
@@ -408,6 +479,11 @@ def characterise(bench):
         spread = [future.result() for future in futures]
         leak_pct = leak.result()
     frequency = {(vdd, temp): 1000.0 / period for (_, vdd, temp, _), period in zip(points, spread)}
+    period_at_code = {(vdd, temp): period for (_, vdd, temp, _), period in zip(points, spread)}
+
+    # MODEL AGAINST TRANSISTORS
+    parameters = model_parameters(low, high, refit, period_at_code)
+    errors, model_record = model_errors(bench, parameters, code, period_at_code, ends, (low, high))
 
     figures = {
         "freq_khz": frequency[nominal],
@@ -417,6 +493,10 @@ def characterise(bench):
         "reach_low_pct": measure.reach_low_pct(1000.0 / ends[0], TARGET_KHZ),
         "reach_high_pct": measure.reach_high_pct(1000.0 / ends[1], TARGET_KHZ),
         "leak_pct": leak_pct,
+        "model_err_trim_pct": abs(errors["trim point"]),
+        "model_err_max_pct": measure.largest_error_pct(errors["judged"]),
+        "model_err_code0_pct": abs(errors["end code 0"]),
+        "model_err_code63_pct": abs(errors["end code 63"]),
     }
     for fit_code, period in sorted({CODES[0]: ends[0], CODES[1]: ends[1], low: refit[0], high: refit[1]}.items()):
         figures[f"period_code{fit_code}_us"] = period
@@ -425,6 +505,7 @@ def characterise(bench):
     figures["k_us"] = second["k_us"]
 
     record = {"figures": figures, "first_fit": first, "second_fit": second, "target_us": target_us,
+              "model": {"parameters": parameters, "points": model_record},
               "periods_us": [{"code": key[0], "vdd": key[1], "temp": key[2], "period_us": value}
                              for key, value in sorted(bench.periods.items())]}
     (bench.folder / "char.json").write_text(json.dumps(record, indent=2) + "\n")

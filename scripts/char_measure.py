@@ -73,3 +73,36 @@ def reach_low_pct(frequency_code0, target):
 
 def reach_high_pct(frequency_code63, target):
     return 100.0 * (frequency_code63 - target) / target
+
+
+# MODEL SLOPES
+# Relative to the period at the nominal point of the same code, as ft_osc_model takes them.
+def supply_per_v(period, low_vdd, high_vdd, nominal):
+    """(T(high) - T(low)) / (high - low) / T(nominal); period maps (vdd, temp) to T."""
+    vdd, temp = nominal
+    if high_vdd <= low_vdd:
+        raise MeasureError("the high supply must lie above the low one")
+    return (period[(high_vdd, temp)] - period[(low_vdd, temp)]) / ((high_vdd - low_vdd) * period[nominal])
+
+
+def temp_per_k(period, other_temp, nominal):
+    """(T(other) / T(nominal) - 1) / (other - nominal temperature), at the nominal supply."""
+    vdd, temp = nominal
+    if other_temp == temp:
+        raise MeasureError("a temperature slope needs a second temperature")
+    return (period[(vdd, other_temp)] / period[nominal] - 1.0) / (other_temp - temp)
+
+
+# MODEL ERROR
+def error_pct(model_us, transistor_us):
+    """Signed error of the model's period, positive where the model runs long."""
+    if not transistor_us > 0.0 or not model_us > 0.0:
+        raise MeasureError(f"periods must be positive: model {model_us}, transistors {transistor_us}")
+    return 100.0 * (model_us / transistor_us - 1.0)
+
+
+def largest_error_pct(errors):
+    """Largest magnitude of a list of signed errors; an empty list is an error."""
+    if not errors:
+        raise MeasureError("no model point to judge")
+    return max(abs(value) for value in errors)

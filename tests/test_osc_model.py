@@ -1,0 +1,172 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).absolute().parents[1]
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT / "scripts"))
+import char  # noqa: E402
+import char_measure as measure  # noqa: E402
+
+T0, K = 10.0, 113.0
+LAW = {"code_low": 20, "code_high": 28, "supply_per_v": -0.02, "cold_per_k": -1e-3, "hot_per_k": 2e-3}
+
+
+def ratio(code):
+    return 0.70 + 0.01 * code
+
+
+def law_us(code, vdd=1.8, temp=27.0):
+    slope = LAW["cold_per_k"] if temp < 27 else LAW["hot_per_k"]
+    return (T0 + K / ratio(code)) * (1 + LAW["supply_per_v"] * (vdd - 1.8)) * (1 + slope * (temp - 27))
+
+
+def parameters(**changes):
+    values = dict(LAW, period_low_us=law_us(LAW["code_low"]), period_high_us=law_us(LAW["code_high"]))
+    return values | changes
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    return char.compile_program(tmp_path_factory.mktemp("model") / "ft_osc_model.vvp", "ft_osc_model_run",
+                                char.MODEL_SOURCES)
+
+
+def run_raw(program, *arguments):
+    return subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True, timeout=60)
+
+
+# PERIOD LAW
+@pytest.mark.parametrize("code, vdd, temp", [(24, 1.8, 27), (0, 1.8, 27), (63, 1.8, 27), (24, 1.62, 0),
+                                             (24, 1.98, 70), (24, 1.98, 0), (5, 1.62, 70)])
+def test_timed_period_follows_the_law(program, tmp_path, code, vdd, temp):
+    period, _ = char.run_model(program, parameters(), code, vdd, temp, tmp_path)
+    assert period == pytest.approx(law_us(code, vdd, temp), rel=1e-6)
+
+
+def test_cold_and_hot_slopes_are_not_swapped(program, tmp_path):
+    cold, _ = char.run_model(program, parameters(), 24, 1.8, 0, tmp_path)
+    hot, _ = char.run_model(program, parameters(), 24, 1.8, 70, tmp_path)
+    nominal = law_us(24)
+    assert cold == pytest.approx(nominal * (1 + 27e-3), rel=1e-6)
+    assert hot == pytest.approx(nominal * (1 + 86e-3), rel=1e-6)
+
+
+def test_code_is_the_fit_code(program, tmp_path):
+    # 125 us = 10 + 113 / r at r = 0.98261, code 28.26
+    _, code = char.run_model(program, parameters(), 24, 1.8, 27, tmp_path)
+    assert code == 28
+
+
+def test_defaults_run_without_plusargs(program):
+    done = run_raw(program, "+vdd=1.8", "+temp=27", "+trim=28")
+    assert done.returncode == 0
+    assert "code = 28" in done.stdout
+    period = float(done.stdout.split("period_us = ")[1].split()[0])
+    assert period == pytest.approx(124.72, rel=1e-3)
+
+
+# GARBLED AND MISSING INPUT
+@pytest.mark.parametrize("name, value", [("supply_per_v", "abc"), ("period_low_us", "12x"), ("hot_per_k", "nan"),
+                                         ("period_high_us", "-3"), ("code_high", "64"), ("code_low", "30"),
+                                         ("cold_per_k", "0.5")])
+def test_garbled_parameter_fails(program, tmp_path, name, value):
+    with pytest.raises(char.CharError, match="model failed"):
+        char.run_model(program, parameters(**{name: value}), 24, 1.8, 27, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["vdd", "temp", "trim"])
+def test_missing_point_fails(program, name):
+    point = {"vdd": "1.8", "temp": "27", "trim": "28"}
+    done = run_raw(program, *[f"+{key}={value}" for key, value in point.items() if key != name])
+    assert done.returncode != 0
+    assert f"missing +{name}" in done.stdout + done.stderr
+    assert "period_us" not in done.stdout
+
+
+def test_falling_law_is_refused(program, tmp_path):
+    with pytest.raises(char.CharError, match="model failed"):
+        char.run_model(program, parameters(period_low_us=100.0, period_high_us=110.0), 24, 1.8, 27, tmp_path)
+
+
+# SLOPES AND ERRORS
+def spread(code=28):
+    return {(vdd, temp): law_us(code, vdd, temp) for vdd in char.SUPPLIES for temp in char.TEMPERATURES}
+
+
+def test_slopes_from_the_spread_give_back_the_law():
+    period = spread()
+    nominal = (1.8, 27)
+    assert measure.supply_per_v(period, 1.62, 1.98, nominal) == pytest.approx(LAW["supply_per_v"], rel=1e-9)
+    assert measure.temp_per_k(period, 0, nominal) == pytest.approx(LAW["cold_per_k"], rel=1e-9)
+    assert measure.temp_per_k(period, 70, nominal) == pytest.approx(LAW["hot_per_k"], rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.supply_per_v(period, 1.98, 1.62, nominal)
+    with pytest.raises(measure.MeasureError):
+        measure.temp_per_k(period, 27, nominal)
+
+
+def test_error_sign_and_factor_of_two():
+    assert measure.error_pct(101.0, 100.0) == pytest.approx(1.0)
+    assert measure.error_pct(99.0, 100.0) == pytest.approx(-1.0)
+    assert measure.error_pct(200.0, 100.0) == pytest.approx(100.0)
+    for bad in (0.0, -1.0, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.error_pct(100.0, bad)
+
+
+def test_largest_error_in_both_orders():
+    assert measure.largest_error_pct([0.5, -1.5, 1.0]) == pytest.approx(1.5)
+    assert measure.largest_error_pct([1.0, -1.5, 0.5][::-1]) == pytest.approx(1.5)
+    assert measure.largest_error_pct([-0.2, 0.7]) == pytest.approx(0.7)
+    assert measure.largest_error_pct([0.7, -0.2]) == pytest.approx(0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_error_pct([])
+
+
+class ModelBench:
+    def __init__(self, program, folder):
+        self.program, self.folder = program, folder
+
+    def model(self, parameters, code, vdd, temp):
+        return char.run_model(self.program, parameters, code, vdd, temp, self.folder)
+
+
+def errors_for(program, tmp_path, period, ends, code=28):
+    low, high = LAW["code_low"], LAW["code_high"]
+    values = char.model_parameters(low, high, (law_us(low), law_us(high)), period)
+    return char.model_errors(ModelBench(program, tmp_path), values, code, period, ends, (low, high))
+
+
+def test_model_errors_on_a_circuit_that_follows_the_law(program, tmp_path):
+    errors, record = errors_for(program, tmp_path, spread(), [law_us(0), law_us(63)])
+    assert abs(errors["trim point"]) < 1e-4
+    assert len(errors["judged"]) == 4
+    assert max(map(abs, errors["judged"])) < 1e-4
+    assert abs(errors["end code 0"]) < 1e-4 and abs(errors["end code 63"]) < 1e-4
+    assert {entry["role"] for entry in record} >= {"trim point", "judged", "sets the supply slope", "end code 0", "end code 63"}
+
+
+def test_one_judged_point_off_is_the_largest_error(program, tmp_path):
+    period = spread()
+    period[(1.98, 70)] *= 1.03
+    errors, _ = errors_for(program, tmp_path, period, [law_us(0), law_us(63)])
+    assert measure.largest_error_pct(errors["judged"]) == pytest.approx(100 * (1 / 1.03 - 1) * -1, rel=1e-3)
+    assert abs(errors["trim point"]) < 1e-4
+
+
+def test_trim_point_and_end_codes_are_told_apart(program, tmp_path):
+    period = spread()
+    period[(1.8, 27)] *= 0.99
+    errors, _ = errors_for(program, tmp_path, period, [law_us(0) * 1.02, law_us(63) / 1.01])
+    # the slopes are relative to T(1.8 V, 27 C), so the judged points move with it
+    assert errors["trim point"] == pytest.approx(100 * (1 / 0.99 - 1), rel=1e-3)
+    assert errors["end code 0"] == pytest.approx(100 * (1 / 1.02 - 1), rel=1e-3)
+    assert errors["end code 63"] == pytest.approx(100 * (1.01 - 1), rel=1e-3)
+
+
+def test_a_code_other_than_the_fit_fails(program, tmp_path):
+    with pytest.raises(char.CharError, match="chose code 28, the fit 30"):
+        errors_for(program, tmp_path, spread(), [law_us(0), law_us(63)], code=30)
