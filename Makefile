@@ -5,7 +5,7 @@ CONFIG := signoff/foyertimer.toml
 FIT_SOURCES := model/ft_trim_fit.sv model/ft_trim_fit_run.sv
 MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_run.sv
 
-.PHONY: all build typical test signoff layout layout_png crossings clean
+.PHONY: all build typical test signoff layout layout_png crossings flow clean
 
 all: build test
 
@@ -42,6 +42,10 @@ crossings: layout
 	signoff sim $(CROSSINGS) reach --corner ss_rc_low,ff_rc_high --out build/crossings/reach | tee build/crossings/reach.log
 	signoff sim $(CROSSINGS) startup --corner ss_rc_low_cold,sf_cold,fs_cold,sf_hot,ff_rc_high_hot,ff_hot_1v62 --out build/crossings/startup | tee build/crossings/startup.log
 	signoff sim $(CROSSINGS) char --corner sf_nominal,fs_nominal --out build/crossings/char | tee build/crossings/char.log
+
+# The wake counter through the stock OpenROAD flow, timed at the slow and fast corners.
+flow:
+	bash flow/run.sh build/flow
 
 clean:
 	rm -rf build

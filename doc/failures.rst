@@ -207,3 +207,32 @@ Trim coverage at the passive crossings
    than the slow one. The smaller temperature compensation above also makes the ring follow the
    process corner less. With the n capacitors re-centred on the extraction (18.21 um, stage 0
    17.44 um) the reaches are 2.16 % and 2.15 % (``signoff sim signoff/crossings.toml reach``).
+
+Wake counter flow
+-----------------
+
+Derate measured on the worst-slack path
+   The first measurement of the applied derate read 3.1 % late and 3.4 % early against the SDC's
+   5 %. It divided the data arrival of each endpoint's worst-slack path by the same endpoint's
+   arrival with the derates removed, but the worst-slack path moves when the derate changes,
+   because the capture clock takes the early factor and clock reconvergence credit differs from
+   path to path. The session now divides the worst arrival at each register data pin, which a
+   uniform derate scales exactly whichever path sets it, and reads 5.000 % at both corners. A
+   copy of the SDC with a 3 % late derate and the early derate on cells alone read 3.000 % and
+   4.881 %.
+
+Slow view
+   ss at 100 C and 1.60 V was taken first as the slow corner. On the routed counter the worst
+   setup path at ss, 1.60 V and -40 C is 0.13 ns slower (slack 8.44 against 8.57 ns), because
+   these cells slow down when cold at low supply. The slow corner is now ss at -40 C.
+
+Unconstrained synchroniser inputs
+   With bounds from unclocked input ports, check_setup reported en_sync[0] and clr_sync[0] as
+   unconstrained endpoints, although their bounded paths were timed. Every data port now has a
+   zero delay on clk as its reference, its hold check is cut and the bound replaces its setup
+   check, and check_setup is clean.
+
+Pin arrival before the first timing update
+   Reading a pin's arrival property in a fresh OpenROAD session crashed the tool (signal 11 in
+   Graph::pinVertices), and the worst-arrival query returned no path after the derates were
+   removed. The corner session runs a slack query before every arrival query.
