@@ -4,20 +4,27 @@ SHELL := /bin/bash
 CONFIG := signoff/foyertimer.toml
 FIT_SOURCES := model/ft_trim_fit.sv model/ft_trim_fit_run.sv
 MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_run.sv
+COUNTER_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv rtl/ft_wake_counter.sv tb/ft_wake_counter_tb.sv
 
-.PHONY: all build typical test signoff layout layout_png crossings clean
+.PHONY: all build typical counter_tb test signoff layout layout_png crossings clean
 
 all: build test
 
-# The trim fit and the oscillator model, each with its runner.
+# The trim fit and the oscillator model, each with its runner, and the wake counter in its bench.
 build:
-	mkdir -p build/model
+	mkdir -p build/model build/counter
 	iverilog -g2012 -s ft_trim_fit_run -o build/model/ft_trim_fit.vvp $(FIT_SOURCES)
 	iverilog -g2012 -s ft_osc_model_run -o build/model/ft_osc_model.vvp $(MODEL_SOURCES)
+	iverilog -g2012 -s ft_wake_counter_tb -o build/counter/ft_wake_counter_tb.vvp $(COUNTER_SOURCES)
 
 # The oscillator at the typical corner: frequency, edge and power.
 typical: layout
 	signoff sim $(CONFIG) osc --corner tt --samples 0
+
+# The wake counter's bench and reset test, as the counter_tb bench runs them.
+counter_tb:
+	mkdir -p build/counter_tb
+	SIGNOFF_DIR=build/counter_tb $(PYTHON) scripts/counter_tb.py
 
 test:
 	$(PYTHON) -m pytest -q tests

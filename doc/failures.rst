@@ -207,3 +207,21 @@ Trim coverage at the passive crossings
    than the slow one. The smaller temperature compensation above also makes the ring follow the
    process corner less. With the n capacitors re-centred on the extraction (18.21 um, stage 0
    17.44 um) the reaches are 2.16 % and 2.15 % (``signoff sim signoff/crossings.toml reach``).
+
+Wake counter bench
+------------------
+
+Clears on a wake-up edge always met an overrun
+   The first bench run found 15 clears whose synchronised rise fell on a wake-up edge, and every
+   one of them met an overrun already set. At interval 3 the clear handshake (about seven edges)
+   outlasts the interval, so irq was never alone when the next wake-up came. The clears on, before
+   and after a wake-up edge now run at interval 9, and the bench counts the clears of irq alone and
+   those with an overrun as separate coverage checks.
+
+A planted slip hung the bench
+   With en taken after one synchroniser stage, the counter acknowledged en one edge before the
+   reference captured the new interval. The driver had already computed the wake-up edge from the
+   old interval, waited for a count that never came, and the run ended on the bench's 20 s
+   time-out with no figure, which sign-off counts as a crash rather than a catch. The driver now
+   reads the reference's interval at every edge and gives up after two intervals, counting a
+   failure, so a slip always ends with its figures.
