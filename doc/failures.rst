@@ -236,3 +236,21 @@ Pin arrival before the first timing update
    Reading a pin's arrival property in a fresh OpenROAD session crashed the tool (signal 11 in
    Graph::pinVertices), and the worst-arrival query returned no path after the derates were
    removed. The corner session runs a slack query before every arrival query.
+
+Wake counter bench
+------------------
+
+Clears on a wake-up edge always met an overrun
+   The first bench run found 15 clears whose synchronised rise fell on a wake-up edge, and every
+   one of them met an overrun already set. At interval 3 the clear handshake (about seven edges)
+   outlasts the interval, so irq was never alone when the next wake-up came. The clears on, before
+   and after a wake-up edge now run at interval 9, and the bench counts the clears of irq alone and
+   those with an overrun as separate coverage checks.
+
+A planted slip hung the bench
+   With en taken after one synchroniser stage, the counter acknowledged en one edge before the
+   reference captured the new interval. The driver had already computed the wake-up edge from the
+   old interval, waited for a count that never came, and the run ended on the bench's 20 s
+   time-out with no figure, which sign-off counts as a crash rather than a catch. The driver now
+   reads the reference's interval at every edge and gives up after two intervals, counting a
+   failure, so a slip always ends with its figures.
