@@ -5,7 +5,7 @@ CONFIG := signoff/foyertimer.toml
 FIT_SOURCES := model/ft_trim_fit.sv model/ft_trim_fit_run.sv
 MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_run.sv
 
-.PHONY: all build typical test signoff layout layout_png crossings clean
+.PHONY: all build typical test signoff layout layout_png crossings trim_curve plots clean
 
 all: build test
 
@@ -42,6 +42,30 @@ crossings: layout
 	signoff sim $(CROSSINGS) reach --corner ss_rc_low,ff_rc_high --out build/crossings/reach | tee build/crossings/reach.log
 	signoff sim $(CROSSINGS) startup --corner ss_rc_low_cold,sf_cold,fs_cold,sf_hot,ff_rc_high_hot,ff_hot_1v62 --out build/crossings/startup | tee build/crossings/startup.log
 	signoff sim $(CROSSINGS) char --corner sf_nominal,fs_nominal --out build/crossings/char | tee build/crossings/char.log
+
+# Transistor periods at nine trim codes, 1.8 V and 27 C, at three corners, outside CI. One corner
+# at a time with CHAR_JOBS=2 keeps it to two simulations. The copy in doc/data is committed and
+# names the commit that made it.
+TRIM_CURVE_RUN := build/trim_curve/runs
+SHEET_CORNERS := tt ss_cold ff_hot
+TRIM_CURVE_TABLES = $(foreach corner,$(SHEET_CORNERS),$(TRIM_CURVE_RUN)/spec/trim_curve/$(corner)/trim_curve.csv)
+trim_curve: layout
+	mkdir -p build/trim_curve
+	CHAR_JOBS=2 signoff sim benches/trim_curve.toml trim_curve --corner tt,ss_cold,ff_hot -j 1 --out $(TRIM_CURVE_RUN) | tee build/trim_curve/runs.log
+	{ echo "# transistor periods, extracted ft_ring, from make trim_curve at commit $$(git describe --always --dirty)"; \
+	  head -n 1 $(word 1,$(TRIM_CURVE_TABLES)); tail -q -n +2 $(TRIM_CURVE_TABLES); } > build/trim_curve/trim_curve.csv
+	cp build/trim_curve/trim_curve.csv doc/data/trim_curve.csv
+
+# Datasheet plots, which need matplotlib. CHAR_RUN holds the char folders of a sign-off run of
+# foyertimer.toml, and STARTUP_RUN a run of the startup bench at tt:
+#   signoff sim signoff/foyertimer.toml startup --corner tt -j 2 --out build/runs/startup_tt
+CHAR_RUN ?= build/signoff/foyertimer/spec/char
+STARTUP_RUN ?= build/runs/startup_tt
+CHAR_RECORDS = $(foreach corner,$(SHEET_CORNERS),$(corner)=$(CHAR_RUN)/$(corner)_temp_27_vdd_1.8/char.json)
+plots:
+	$(PYTHON) doc/plots/plot_freq_supply_temp.py --out doc/freq_supply_temp.png $(CHAR_RECORDS)
+	$(PYTHON) doc/plots/plot_trim_curve.py --out doc/trim_curve.png doc/data/trim_curve.csv $(CHAR_RECORDS)
+	$(PYTHON) doc/plots/plot_startup.py --out doc/startup.png $(STARTUP_RUN)/spec/startup/tt/startup.txt
 
 clean:
 	rm -rf build

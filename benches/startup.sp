@@ -30,11 +30,12 @@ xloadref clkref 0 0 vsupref vsupref clkrefb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(clk) v(clkref) v(vsupref)
+* xdut.iref, the ft_trim input's gate line, is written for the start-up plot alone.
+save v(clk) v(clkref) v(vsupref) v(xdut.iref)
 * The window holds the settling limit of 2 ms and three periods after it at ss_cold (157 us each).
 tran 100n 2.5m 0 0.1u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(clkref) v(vsupref)
+wrdata startup.txt v(clk) v(clkref) v(vsupref) v(xdut.iref)
 .endc
 .end

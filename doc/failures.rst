@@ -207,3 +207,15 @@ Trim coverage at the passive crossings
    than the slow one. The smaller temperature compensation above also makes the ring follow the
    process corner less. With the n capacitors re-centred on the extraction (18.21 um, stage 0
    17.44 um) the reaches are 2.16 % and 2.15 % (``signoff sim signoff/crossings.toml reach``).
+
+Datasheet measurements
+----------------------
+
+Block currents through .probe
+   ``.probe i(xdut.xiref,1)`` printed a warning that it could not find the instance line and was
+   otherwise ignored, so a batch run would have gone on without the vector. ngspice 45's .probe
+   reaches only instances at the top level of the deck, and the blocks sit inside foyertimer. The
+   power bench now places the four blocks itself, with the top level's wire loads, and feeds each
+   block's vdd through a 0 V source. total_nw moved from 249.31 to 249.27 nW at tt (extracted
+   ft_ring, ``signoff sim signoff/foyertimer.toml power --corner tt``), and the four blocks add up
+   to it within 0.007 %.

@@ -1,0 +1,41 @@
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).absolute().parents[1]
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT / "scripts"))
+import char  # noqa: E402
+import trim_curve  # noqa: E402
+
+SCRIPT = ROOT / "scripts" / "trim_curve.py"
+
+
+def test_end_codes_use_the_char_window():
+    # the same window as char's end codes, so codes 0 and 63 repeat char's runs
+    for code in (0, 63):
+        assert trim_curve.window_estimate_us(code) == pytest.approx(char.FIRST_GUESS_US / char.ratio(code) * char.FIRST_MARGIN)
+    assert trim_curve.window_estimate_us(0) > trim_curve.window_estimate_us(63)
+
+
+def test_table_rows(tmp_path):
+    path = tmp_path / "curve.csv"
+    trim_curve.write_table(path, "tt", {63: 94.5, 0: 169.25})
+    rows = list(csv.reader(path.open()))
+    assert rows[0] == ["corner", "code", "vdd", "temp", "period_us"]
+    assert rows[1:] == [["tt", "0", "1.8", "27", "169.250000"], ["tt", "63", "1.8", "27", "94.500000"]]
+
+
+@pytest.mark.parametrize("drop", ["SIGNOFF_CORNER", "SIGNOFF_HEADER"])
+def test_command_fails_without_its_environment(tmp_path, drop):
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_RES": "typ", "PATH": "/usr/bin:/bin"}
+    del environment[drop]
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "period_code" not in done.stdout
+    assert not (tmp_path / trim_curve.TABLE).exists()

@@ -103,6 +103,11 @@ Two commands do everything on a fresh machine:
 `make test` runs the project's own tests alone (pytest), and `make signoff` the sign-off alone.
 `make layout` draws ft_ring, `make layout_png` its picture, and `make crossings` reruns the
 crossings outside CI (about 5 minutes on 8 cores). `.ci/run` takes about 8 minutes on 8 cores.
+`make trim_curve` measures the period at nine trim codes at tt, ss_cold and ff_hot outside CI
+(about 7 minutes on 2 cores) and writes `doc/data/trim_curve.csv`. `make plots` draws the
+datasheet's plots in doc/ from that file, the char records of a sign-off run (`CHAR_RUN`) and a
+run of the startup bench at tt (`STARTUP_RUN`). It needs matplotlib
+(`python3 -m pip install matplotlib`), which CI does not install, because CI draws no plots.
 
 ## Sign-off
 
@@ -125,12 +130,14 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
 
     spice/      one block a file, and the top level foyertimer.spice
     layout/     ft_ring.py (the drawn core) and ft_ring_png.py (its picture)
-    benches/    plain ngspice decks: osc (also power), startup, iref_start, iref_loop, jitter,
-                ring_period (ft_ring alone), reach (codes 0 and 63); crossings_all.toml, the
-                configuration that make crossings runs outside CI
+    benches/    plain ngspice decks: osc, power (by block), startup, iref_start, iref_loop, jitter,
+                ring_period (ft_ring alone), reach (codes 0 and 63); crossings_all.toml and
+                trim_curve.toml, the configurations that make crossings and make trim_curve run
+                outside CI
     scripts/    char.py (the trim fit and the after-trim rows), startup and jitter post-processing,
-                step_study.py (the maximum-step study)
+                step_study.py (the maximum-step study), trim_curve.py (periods at nine codes)
     model/      ft_trim_fit.sv, the trim fit and code choice run in Icarus by char.py
     signoff/    configurations, the locked limits copy, pending
     tests/      pytest tests, their inputs in tests/cases, planted faults in tests/faults
-    doc/        design review, design failures, layout, crossings, maximum step study
+    doc/        design review, design failures, layout, crossings, maximum step study; the
+                datasheet's plots, their scripts in doc/plots and their measured data in doc/data
