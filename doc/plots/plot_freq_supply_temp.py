@@ -27,7 +27,7 @@ def draw(spreads, codes, output):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("Frequency after trim (kHz)")
     axes[0].legend()
-    figure.suptitle("Extracted ft_ring, transistor periods from char")
+    figure.suptitle("Frequency after trim, extracted ft_ring, process and passives of each corner")
     figure.tight_layout()
     figure.savefig(output)
 

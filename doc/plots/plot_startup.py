@@ -41,14 +41,15 @@ def draw(table, start_ms, settle_ms, corner, output):
     top.set_ylabel("clk (V)")
     top.set_title(f"Start-up from a 100 us supply ramp at {corner}, extracted ft_ring")
     bottom.plot(time_ms, table[BIAS], color="tab:orange", linewidth=1)
-    bottom.set_ylabel("iref gate line (V)")
+    bottom.set_ylabel("iref, ft_trim input gate (V)")
     bottom.set_xlabel("Time from the start of the ramp (ms)")
     for axis in (top, bottom):
-        axis.axvline(start_ms, color="grey", linestyle="--", linewidth=0.8)
-        axis.axvline(settle_ms, color="grey", linestyle=":", linewidth=0.8)
+        axis.axvline(start_ms, color="grey", linestyle="--", linewidth=0.8,
+                     label=f"first period within 5 %, {start_ms:.3f} ms")
+        axis.axvline(settle_ms, color="black", linestyle=":", linewidth=0.8,
+                     label=f"every period within 0.1 %, {settle_ms:.3f} ms")
         axis.grid(True, linewidth=0.3)
-    top.text(start_ms, 1.02, f" start-up {start_ms:.3f} ms", transform=top.get_xaxis_transform(), fontsize=8)
-    top.text(settle_ms, 1.02, f" within 0.1 % {settle_ms:.3f} ms", transform=top.get_xaxis_transform(), fontsize=8)
+    bottom.legend(fontsize=8, loc="center right")
     bottom.set_xlim(0, time_ms[-1])
     figure.tight_layout()
     figure.savefig(output)
