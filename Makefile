@@ -50,7 +50,7 @@ TRIM_CURVE_RUN := build/trim_curve/runs
 SHEET_CORNERS := tt ss_cold ff_hot
 TRIM_CURVE_TABLES = $(foreach corner,$(SHEET_CORNERS),$(TRIM_CURVE_RUN)/spec/trim_curve/$(corner)/trim_curve.csv)
 trim_curve: layout
-	mkdir -p build/trim_curve
+	mkdir -p build/trim_curve doc/data
 	CHAR_JOBS=2 signoff sim benches/trim_curve.toml trim_curve --corner tt,ss_cold,ff_hot -j 1 --out $(TRIM_CURVE_RUN) | tee build/trim_curve/runs.log
 	{ echo "# transistor periods, extracted ft_ring, from make trim_curve at commit $$(git describe --always --dirty)"; \
 	  head -n 1 $(word 1,$(TRIM_CURVE_TABLES)); tail -q -n +2 $(TRIM_CURVE_TABLES); } > build/trim_curve/trim_curve.csv
