@@ -254,3 +254,15 @@ A planted slip hung the bench
    time-out with no figure, which sign-off counts as a crash rather than a catch. The driver now
    reads the reference's interval at every edge and gives up after two intervals, counting a
    failure, so a slip always ends with its figures.
+
+Datasheet measurements
+----------------------
+
+Block currents through .probe
+   ``.probe i(xdut.xiref,1)`` printed a warning that it could not find the instance line and was
+   otherwise ignored, so a batch run would have gone on without the vector. ngspice 45's .probe
+   reaches only instances at the top level of the deck, and the blocks sit inside foyertimer. The
+   power bench now places the four blocks itself, with the top level's wire loads, and feeds each
+   block's vdd through a 0 V source. total_nw moved from 249.31 to 249.27 nW at tt (extracted
+   ft_ring, ``signoff sim signoff/foyertimer.toml power --corner tt``), and the four blocks add up
+   to it within 0.007 %.
