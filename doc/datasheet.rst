@@ -59,7 +59,7 @@ Parameter           Range              Note
 Supply              1.62 to 1.98 V     One supply for the oscillator and the counter
 Temperature         0 to 70 C
 Process corners     tt, ss, ff         ss with resistors and capacitors high, ff with both low
-clk load            one sky130_fd_sc_hd input
+clk load            1 input            One sky130_fd_sc_hd input
 Trim code           0 to 63            Static while running
 ==================  =================  =====================================================
 
@@ -80,12 +80,249 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
 27 C at each process corner, with the code that the model's fit chooses there, and sweep 1.62 to
 1.98 V and 0 to 70 C at that code.
 
-TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 38 9 9 9 8 18 9
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Frequency before trim, code 28
+     -
+     - 8.018
+     -
+     - kHz
+     - 7.6 to 8.4 (tt)
+     - X
+   * - Frequency sigma before trim, 30 mismatch samples
+     -
+     - 0.59
+     -
+     - %
+     - at most 5
+     - X
+   * - Trim code chosen by the fit (ff_hot, tt, ss_cold)
+     - 4
+     - 28
+     - 55
+     -
+     -
+     - X, M
+   * - Frequency after trim, 1.8 V, 27 C
+     - 7.976
+     - 8.013
+     - 8.013
+     - kHz
+     - 7.88 to 8.12
+     - X
+   * - Supply sensitivity after trim, 1.62 to 1.98 V
+     - 0.45
+     - 0.64
+     - 0.87
+     - %/V
+     - at most 3
+     - X
+   * - Deviation after trim over 0 to 70 C and 1.62 to 1.98 V
+     - 2.22
+     - 2.96
+     - 3.50
+     - %
+     - at most 8
+     - X
+   * - Trim reach below 8 kHz at code 0
+     - 4.87
+     - 26.1
+     - 41.1
+     - %
+     - at least 0
+     - X
+   * - Trim reach above 8 kHz at code 63
+     - 5.48
+     - 32.0
+     - 69.6
+     - %
+     - at least 0
+     - X
+   * - Trim coverage of the corners plus three sigma (goal)
+     - 3.10
+     -
+     -
+     - %
+     - at least 0
+     - X
+   * - Output transition, 10 to 90 %, at the load
+     - 0.092
+     - 0.110
+     - 0.153
+     - ns
+     - at most 1.5
+     - X
+   * - Supply power, 1.8 V, 27 C
+     -
+     - 249.3
+     -
+     - nW
+     - at most 500 (stretch 250)
+     - X
+   * - Start-up from a 100 us supply ramp
+     - 0.652
+     - 0.652
+     - 0.718
+     - ms
+     - at most 2
+     - X
+   * - Every period within 0.1 % (own row)
+     - 0.852
+     - 0.900
+     - 0.920
+     - ms
+     - at most 2
+     - X
+   * - Settled period over a one-stage-on start (own row)
+     - 1.000
+     - 1.000
+     - 1.000
+     -
+     - 0.95 to 1.05
+     - X
+   * - Reference start from zero current, to 95 %
+     - 278
+     - 279
+     - 321
+     - us
+     - at most 500
+     - S
+   * - Reference loop phase margin
+     - 73.1
+     - 73.1
+     - 74.4
+     - deg
+     - at least 45
+     - S
+   * - Thyristor PMOS leakage into n, 70 C, 1.98 V (own row)
+     - 1.1e-5
+     - 2.1e-5
+     - 4.1e-5
+     - % of Ileg
+     - at most 0.5
+     - X
+   * - Period jitter, rms, estimate from .noise (stretch)
+     -
+     - 0.057
+     -
+     - %
+     - at most 0.1
+     - X
+   * - Model period error at the trim point
+     - 0.011
+     - 0.056
+     - 0.056
+     - %
+     - at most 0.3
+     - M
+   * - Model period error away from the trim point
+     - 0.020
+     - 0.079
+     - 0.079
+     - %
+     - at most 2
+     - M
+   * - Model period error at code 0 (not judged)
+     - 0.000
+     - 0.371
+     - 1.280
+     - %
+     -
+     - M
+   * - Model period error at code 63 (not judged)
+     - 0.027
+     - 0.423
+     - 1.727
+     - %
+     -
+     - M
+   * - Counter bench failures, checks made
+     -
+     - 0, 869488
+     -
+     -
+     - 0, at least 100
+     - L
+   * - Counter outputs unknown after reset
+     -
+     - 0
+     -
+     -
+     - 0
+     - L
+   * - Counter setup slack, slow and fast corners, 5 % derate
+     - 8.419
+     -
+     - 9.518
+     - ns
+     - at least 0
+     - F
+   * - Counter hold slack, slow and fast corners, 5 % derate
+     - 0.179
+     -
+     - 0.338
+     - ns
+     - at least 0
+     - F
+   * - Counter router violations
+     -
+     - 0
+     -
+     -
+     - 0
+     - F
+
+Typ is the tt figure. Min and max are taken over tt, ss_cold and ff_hot, and only tt is run where
+min and max are empty. The reference start and the loop margin come from benches of ft_iref with
+ft_trim as its load, so their source is the schematic (S). The jitter is estimated from .noise of
+the whole circuit with one stage held charging, and the leakage share lies below the simulator's
+current resolution, so only its pass is meaningful.
+
+All figures are from the clean-clone CI run (``.ci/run``) of commit 56121b1, which took 14.1
+minutes on 8 cores. The verdict of each configuration was SIGNOFF PASS: ``signoff/foyertimer.toml``
+(the rows above and the five planted faults), ``signoff/ft_ring.toml`` (zero DRC errors in KLayout
+and Magic, an LVS match, and ft_ring alone at 8.03 kHz at tt, 6.66 kHz at ss_cold and 10.23 kHz at
+ff_hot, limit 6.2 to 10.8 kHz) and ``signoff/crossings.toml`` (the crossings of process and
+passives listed in the README).
+
+Power by block
+~~~~~~~~~~~~~~
+
+The power bench puts an ammeter in each block's vdd pin and averages over the same three whole
+periods as the total (X, tt, 1.8 V, 27 C, same CI run).
+
+=========================  ========  =====================================================
+Block                      Power nW  Note
+=========================  ========  =====================================================
+Reference (ft_iref)        55.6      Its two core branches, and the trim mirror's input
+                                     current, which ft_iref sources
+Trim mirror (ft_trim)      0.003     Sinks current only, so its output branch is paid in
+                                     ft_ring's figure
+Ring (ft_ring)             188.7     The three legs and the MIM capacitors' recharge
+Restorer (ft_schmitt)      4.9       Schmitt trigger and its buffer
+Total                      249.3     The four blocks add up to the total within 0.01 %
+=========================  ========  =====================================================
 
 Pending and unmet
 -----------------
 
-PENDING
+Nothing is pending, and no row of the specification is unmet. Both stretch rows are met: power
+at 249.3 nW against 250 nW, by a narrow margin, and the jitter estimate at 0.057 % against 0.1 %.
+The jitter is an estimate from .noise with one stage held charging, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
+
+Not checked by the sign-off: antenna and density rules on ft_ring, and the ring with ft_iref,
+ft_trim and ft_schmitt drawn, since only ft_ring is drawn. The fast Liberty view of the counter
+stops at 1.95 V, 30 mV below the top supply.
 
 Curves
 ------
@@ -123,15 +360,16 @@ set the trim from four period measurements at 1.8 V and 27 C:
 
 A first fit alone misses by about 0.4 %, because the trip voltage rises with the logarithm of the
 leg current, so the law bends over the whole range. ``model/ft_trim_fit.sv`` holds the fit and
-the code choice. A tester may measure the period over 16 or more periods of clk, since the period
-jitter estimate is under 0.1 %. The codes chosen at the corners were 28 (tt), 55 (ss_cold) and
+the code choice. Each period should be averaged over 16 or more periods of clk, which brings the
+estimated jitter of 0.057 % rms a period under 0.02 %. The codes chosen at the corners were 28 (tt), 55 (ss_cold) and
 4 (ff_hot).
 
 Start-up and settling
 ---------------------
 
-From a 100 us supply ramp, ft_iref boosts its mirror gate lines until its current is established,
-and the ring starts with one stage on. Full-swing oscillation is reached within 0.72 ms at every
+From a 100 us supply ramp, ft_iref boosts its mirror gate lines until its current is established.
+The ring starts from every node at zero, and leaves that symmetric state because stage 0's
+capacitor is 4 % smaller than the others. Full-swing oscillation is reached within 0.72 ms at every
 corner. The bias lines then settle for about another 0.2 ms, and the first periods run short. Every
 period is within 0.1 % of the settled one after 0.92 ms at worst (own row startup_settle, 2 ms).
 A wake counter enabled after 2 ms counts periods within a third of the model's 0.3 % agreement.
@@ -155,9 +393,59 @@ points. At the trim point the model must agree within 0.3 %. Away from it, model
 taken over the four points at 1.62 or 1.98 V and 0 or 70 C, which set no parameter of the model.
 The end codes are printed apart and are not judged.
 
-MODEL
+The errors below are model minus transistors over transistors, from the same CI run (M against X).
+At ff_hot the chosen code is 4, so the second fit's pair is 0 and 8, and code 0 sets T0 and K.
+
+==========  ====  ==========  ==============  ==============  ==============
+Corner      Code  Trim point  Largest of the  Code 0          Code 63
+                              four judged     (not judged)    (not judged)
+==========  ====  ==========  ==============  ==============  ==============
+tt          28    -0.056 %    -0.079 %        +0.371 %        +0.423 %
+ss_cold     55    +0.013 %    -0.020 %        +1.280 %        +0.027 %
+ff_hot      4     +0.011 %    +0.035 %        0 (fit point)   +1.727 %
+==========  ====  ==========  ==============  ==============  ==============
+
+The trim curve above measures nine codes from 0 to 63 at each corner (``make trim_curve``, X),
+and the model holds 2 % over the whole code range at all three corners. The largest error is
++1.73 % at ff_hot, code 63, where the fit through codes 0 and 8 is furthest from its points.
+Away from the chosen code the model runs long, because the trip voltage rises with the logarithm
+of the leg current and T0 + K / r has no term for it.
+
+The model is valid from 1.62 to 1.98 V and 0 to 70 C. The supply and temperature terms are
+linear on each side of 27 C, and a change of vdd, temp or trim acts at the next half period. An
+unknown trim bit drives clk unknown until the trim is known again.
 
 Wake counter
 ------------
 
-COUNTER
+``ft_wake_counter`` counts clk periods and raises irq every interval + 1 periods. The
+always-on domain drives en and irq_clr as levels and holds each until its acknowledge follows,
+because an 8 kHz synchroniser misses a short pulse:
+
+1. Write interval, then raise en. running rises on the clk edge that captures interval, about
+   three periods later. The next interval may be written once running reads high, and acts only
+   after en falls and rises again.
+2. On irq, raise irq_clr and hold it until irq_ack is high, then release it. irq clears once,
+   on the synchronised rise of irq_clr. A wake-up on that same edge keeps irq set as a new
+   wake-up and sets no overrun.
+3. overrun is set when a wake-up comes while irq is still set, and clears with irq.
+4. To read the count from another clock, read count_gray until two reads agree, then decode.
+   A reload or a disable changes several bits at once.
+
+While en is low the count is held at zero. rst_n is asserted at once and released through a
+two-stage synchroniser, so the counter starts two clk edges after rst_n rises.
+
+The self-checking bench (L, ``tb/ft_wake_counter_tb.sv``) runs the counter on the model at tt.
+It compares every output against its own reference of the rules above at every period, and reads
+count_gray from a drifting 33 kHz clock. It covers interval changes while running, en and irq_clr
+pulses shorter than one period and held ones, clears on, before and after a wake-up edge,
+intervals 0, 1, 9 and 65535, overrun, and rst_n in the middle of an interval. It made 869488
+checks with no failure, and no output was unknown after reset. The planted slip
+counter_clear_level (irq cleared on the level of irq_clr) gave 322 failures, and nine more slips
+in the project's tests are all caught.
+
+The stock OpenROAD flow on sky130hd (F, ``flow/``) places and routes the counter in an 87 by 87 um
+die at 35 % utilisation, with a 50 us clock, below the 74 us shortest period over trim and
+corners. It is timed at ss, 1.60 V, -40 C and at ff, 1.95 V, -40 C with a 5 % derate: setup slack
+8.42 and 9.52 ns, hold slack 0.338 and 0.179 ns, no router violation. The note on the counter
+flow has its settings.

@@ -26,7 +26,7 @@ First review
        about 0.4 % short at code 28.
      - misses a row
      - Two fits: codes 0 and 63 give a first code c, then c - 4 and c + 4 set the fit and the code.
-     - char (trim_freq), model_trim once the timed model exists
+     - char (trim_freq), model_trim
    * - With the trip compression and the flip delay, the trim reaches only 2 to 3.5 % past the
        passive corners, and about 0.5 % at the crossings.
      - misses the coverage goal
@@ -57,7 +57,7 @@ First review
        a wrap, and a binary count read from another clock can tear.
      - loses wake-ups
      - Level inputs, running status, capture on the synchronised rise of en, Gray count.
-     - counter_bench (the counter is not built yet)
+     - counter_bench (short en and irq_clr pulses, interval changes while running, torn reads)
 
 Second review
 -------------
@@ -82,17 +82,18 @@ Second review
      - loses wake-ups
      - irq clears once on the synchronised rise of irq_clr, a coincident match keeps it set, and
        an acknowledge output follows the synchronised request.
-     - counter_bench (the counter is not built yet; the rule is on the pending list)
+     - counter_bench (clears on, before and after a match edge, interval 0), fault
+       counter_clear_level
    * - running rises one clock before interval is captured, so a write made on seeing it can be
        captured instead, or torn.
      - loses wake-ups
      - running is set by the edge that captures interval.
-     - counter_bench (not built yet)
+     - counter_bench, planted slip counter_running_early in tests/test_counter_tb.py
    * - A reload from 7999 to 0 changes three Gray bits at once, so a read from another clock can
        decode to 8191 or 63.
      - wrong reads
      - count_gray is registered, and readers sample until two reads agree.
-     - counter_bench (not built yet)
+     - counter_bench (a 33 kHz reader at every reload), planted slip counter_gray_late
    * - The trim reaches about 2 % past the passive corners at either end, while a 1.0 % sigma
        needs 3 %.
      - misses the coverage goal
@@ -180,7 +181,8 @@ faults were shown.
      - misses a row
      - model_else counts only the supply and temperature points at the chosen code. The end-code
        errors are printed unjudged, and the datasheet states the model's code range.
-     - model_else (the timed model is not built yet, listed in signoff/pending)
+     - model_else, char's unjudged model_err_code0_pct and model_err_code63_pct, the datasheet's
+       trim curve
    * - A re-centre on the schematic is undone by routing on the n nodes, where 4 fF moves the
        period 0.5 %.
      - misses the coverage goal
@@ -202,4 +204,4 @@ faults were shown.
      - hides a fault
      - A second fault entry with the trim-leg patch fails trim_freq, where the model's code
        saturates at ss_cold.
-     - not built yet; it comes with the timed model (listed in signoff/pending)
+     - fault trim_base_leg_60_model (trim_freq at ss_cold, 7.86 kHz at code 63)

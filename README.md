@@ -6,7 +6,11 @@ stages form a ring. Each stage's trigger node is charged from 0 V by a mirrored 
 MIM capacitor, and the stage flips regeneratively when the node reaches the thyristor's trip voltage,
 with no comparator and no crowbar current. The current comes from a self-biased Vgs/R reference, so the
 period follows R C times a ratio of two NMOS thresholds. A 6-bit trim sets the master mirror ratio from
-0.70 to 1.33, and a Schmitt trigger restores the output edge for a standard cell.
+0.70 to 1.33, and a Schmitt trigger restores the output edge for a standard cell. A 16-bit wake
+counter in SystemVerilog, clocked by the oscillator, raises an interrupt every programmed number of
+periods, and a timed real-number model of the oscillator stands in for the transistors in system
+simulation. The datasheet (`doc/datasheet.rst`) has the pins, the figures over the corners, the
+trim procedure and the counter's handshake.
 
 ```
             iref 10 nA          r x Iref             3 legs, r x Iref each
@@ -36,11 +40,15 @@ has the floor plan, the common-centroid order and the route capacitance.
 | trim0 to trim5 | input | Static trim code, trim5 is the MSB, rail levels; ratio r = 0.70 + 0.01 code |
 | clk | output | Full-swing clock into one sky130_fd_sc_hd input |
 
+The wake counter's ports (clk, rst_n, en, interval, running, irq, irq_clr, irq_ack, overrun and
+count_gray) and its handshake are in the datasheet.
+
 ## Results
 
-The figures below come from `.ci/run` on a clean clone on 2026-12-25, which runs `signoff run` on
-each configuration. In every row ft_ring is simulated from its C-only extraction and ft_iref,
-ft_trim and ft_schmitt from their schematics with estimated wire loads. The corners are tt (1.8 V,
+The figures below come from `.ci/run` on a clean clone of commit 56121b1 on 2026-12-25, which
+runs `signoff run` on each configuration. In every transistor row ft_ring is simulated from its
+C-only extraction and ft_iref, ft_trim and ft_schmitt from their schematics with estimated wire
+loads. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low).
 The char bench runs each process corner at 1.8 V and 27 C and sweeps 1.62 to 1.98 V and 0 to 70 C
 itself. The trim codes chosen by the fit are 28 at tt, 55 at ss_cold and 4 at ff_hot.
@@ -56,7 +64,10 @@ itself. The trim codes chosen by the fit are 28 at tt, 55 at ss_cold and 4 at ff
 | Trim reach below 8 kHz at code 0 | at least 0 % | 26.1 % | 4.87 % | ff_hot |
 | Trim reach above 8 kHz at code 63 | at least 0 % | 32.0 % | 5.48 % | ss_cold |
 | Trim coverage of corners plus three sigma (goal) | at least 0 | | 3.10 | all |
+| Model period against transistors at the trim point | at most 0.3 % | 0.056 % | 0.056 % | tt |
+| Model period against transistors, 1.62 or 1.98 V with 0 or 70 C | at most 2 % | 0.079 % | 0.079 % | tt |
 | Total supply power | at most 500 nW (stretch 250) | 249.3 nW | 249.3 nW | tt |
+| Blocks' power against the total (own row) | at most 1 % | 0.006 % | 0.006 % | tt |
 | Start-up from a 100 us supply ramp | at most 2 ms | 0.652 ms | 0.718 ms | ff_hot |
 | Time until every period is within 0.1 % (own row) | at most 2 ms | 0.900 ms | 0.920 ms | ff_hot |
 | Settled period over a one-stage-on start (own row) | 0.95 to 1.05 | 1.000 | 1.000 | all |
@@ -64,8 +75,20 @@ itself. The trim codes chosen by the fit are 28 at tt, 55 at ss_cold and 4 at ff
 | Reference loop phase margin | at least 45 deg | 73.1 deg | 73.1 deg | tt |
 | Thyristor PMOS leakage into n, 70 C, 1.98 V (own row) | at most 0.5 % of Ileg | 2.1e-5 % | 4.1e-5 % | ff_hot |
 | Period jitter, rms, estimate from .noise (stretch) | at most 0.1 % | 0.057 % | 0.057 % | tt |
+| Counter bench failures around the model | 0 | 0 | | |
+| Counter bench checks made | at least 100 | 869488 | | |
+| Counter outputs unknown after reset | 0 | 0 | | |
+| Counter setup slack, 5 % derate | at least 0 ns | | 8.419 ns | slow |
+| Counter hold slack, 5 % derate | at least 0 ns | | 0.179 ns | fast |
+| Counter derate applied by the flow | at least 5 % | | 5.000 % | both |
+| Counter router violations | 0 | | 0 | |
 
-The leakage share is below the simulator's current resolution, so only its pass is meaningful.
+The model rows compare the timed model in Icarus with char's transistor periods at each corner,
+and the counter rows come from the counter's bench in Icarus around the model and from the stock
+OpenROAD flow's routed layout (slow: ss, 1.60 V, -40 C; fast: ff, 1.95 V, -40 C). The power of
+each block is in the datasheet: 55.6 nW in ft_iref, 188.7 nW in ft_ring, 4.9 nW in ft_schmitt
+and 0.003 nW in ft_trim, which only sinks current. The leakage share is below the simulator's
+current resolution, so only its pass is meaningful.
 The settling row holds the bias lines, which keep the first periods short for about a millisecond
 after start-up, to the 2 ms start-up allowance, so a wake counter enabled after start-up counts
 periods within 0.1 %.
@@ -89,9 +112,8 @@ the extraction. The layout is 14279 um2.
 Every other crossing was run once outside CI by `make crossings`, and the note on the crossings
 records each figure. All met their rows.
 
-Not built yet, and listed in `signoff/pending`: the timed real-number model with its two agreement
-rows and its fault, the wake counter with its bench, reset test, flow and fault, and the datasheet.
-Both stretch rows are met, power by a narrow 0.7 nW.
+Nothing is pending, and every row of the specification is met. Both stretch rows are met, power
+by a narrow 0.7 nW.
 
 ## Use
 
@@ -102,7 +124,8 @@ Two commands do everything on a fresh machine:
 
 `make test` runs the project's own tests alone (pytest), and `make signoff` the sign-off alone.
 `make layout` draws ft_ring, `make layout_png` its picture, and `make crossings` reruns the
-crossings outside CI (about 5 minutes on 8 cores). `.ci/run` takes about 8 minutes on 8 cores.
+crossings outside CI (about 5 minutes on 8 cores). `make counter_tb` runs the counter's bench and
+`make flow` the counter's flow by hand. `.ci/run` took 14.1 minutes on 8 cores.
 `make trim_curve` measures the period at nine trim codes at tt, ss_cold and ff_hot outside CI
 (about 7 minutes on 2 cores) and writes `doc/data/trim_curve.csv`. `make plots` draws the
 datasheet's plots in doc/ from that file, the char records of a sign-off run (`CHAR_RUN`) and a
@@ -117,10 +140,12 @@ to its limits, and plants the faults listed there. `signoff/foyertimer.toml` hol
 specification's rows (from the locked `signoff/foyertimer.limits.toml`), `signoff/ft_ring.toml` the
 drawn core's checks and `signoff/crossings.toml` the crossings. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
-`signoff/pending`, which `.ci/run` prints. In the run above ft_ring.toml and crossings.toml end
-SIGNOFF PASS and foyertimer.toml SIGNOFF OPEN. The three planted faults are caught: a trim base leg
-of 60 units (freq_typ), a start-up pull-down gated from the wrong node (iref_start) and a via left
-out of leg 1's cascode gate in the layout (LVS).
+`signoff/pending`, which `.ci/run` prints. In the run above all three configurations end SIGNOFF
+PASS. The five planted faults are caught: a trim base leg of 60 units, once against freq_typ and
+once against trim_freq through the model's code, which runs out at 63 at ss_cold (7.86 kHz), a
+start-up pull-down gated from the wrong node (iref_start), an irq cleared on the level of irq_clr
+rather than its rise (counter_bench), and a via left out of leg 1's cascode gate in the layout
+(LVS).
 
 The simulator settings in the configuration apply to every run: gmin 1e-15 (the default 1e-12 S
 across each junction is a leak of the order of the signal at 10 nA), rshunt 1e12 (keeps the kit's
@@ -134,10 +159,17 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
                 ring_period (ft_ring alone), reach (codes 0 and 63); crossings_all.toml and
                 trim_curve.toml, the configurations that make crossings and make trim_curve run
                 outside CI
-    scripts/    char.py (the trim fit and the after-trim rows), startup and jitter post-processing,
-                step_study.py (the maximum-step study), trim_curve.py (periods at nine codes)
-    model/      ft_trim_fit.sv, the trim fit and code choice run in Icarus by char.py
+    scripts/    char.py (the trim fit, the after-trim rows and the model's agreement), startup and
+                jitter post-processing, counter_tb.py (the counter's bench), flow_figures.py (the
+                flow's slacks and violations), step_study.py (the maximum-step study),
+                trim_curve.py (periods at nine codes)
+    model/      ft_osc_model.sv, the timed oscillator model, and ft_trim_fit.sv, the trim fit and
+                code choice, each with the runner that char.py calls in Icarus
+    rtl/        ft_wake_counter.sv, the wake counter
+    tb/         the counter's self-checking bench and reset test
+    flow/       the counter's stock OpenROAD flow: config.mk, SDC and run.sh
     signoff/    configurations, the locked limits copy, pending
     tests/      pytest tests, their inputs in tests/cases, planted faults in tests/faults
-    doc/        design review, design failures, layout, crossings, maximum step study; the
-                datasheet's plots, their scripts in doc/plots and their measured data in doc/data
+    doc/        datasheet, design review, design failures, layout, crossings, counter flow,
+                maximum step study; the datasheet's plots, their scripts in doc/plots and their
+                measured data in doc/data
