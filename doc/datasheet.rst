@@ -330,16 +330,17 @@ Curves
 .. image:: freq_supply_temp.png
 
 Frequency after trim against supply at 0, 27 and 70 C, one panel for each process corner, each at
-its own trim code (X, char runs of the CI run).
+its own trim code (X, char's runs in the CI run of 56121b1).
 
 .. image:: trim_curve.png
 
-Period against trim code at 1.8 V and 27 C (X, ``make trim_curve``), with the model's T0 + K/r from
-each corner's second fit over it.
+Period against trim code at 1.8 V and 27 C (X, ``make trim_curve`` at commit ba81afa, whose
+circuit is that of 56121b1), with the model's T0 + K/r from each corner's second fit in the CI run
+over it.
 
 .. image:: startup.png
 
-Start-up at tt from a 100 us supply ramp (X, ``signoff sim`` of the startup bench).
+Start-up at tt from a 100 us supply ramp (X, the startup bench in the CI run of 56121b1).
 
 .. image:: ft_ring_layout.png
 
@@ -405,7 +406,7 @@ ss_cold     55    +0.013 %    -0.020 %        +1.280 %        +0.027 %
 ff_hot      4     +0.011 %    +0.035 %        0 (fit point)   +1.727 %
 ==========  ====  ==========  ==============  ==============  ==============
 
-The trim curve above measures nine codes from 0 to 63 at each corner (``make trim_curve``, X),
+The trim curve above measures nine codes from 0 to 63 at each corner (X, ``make trim_curve``),
 and the model holds 2 % over the whole code range at all three corners. The largest error is
 +1.73 % at ff_hot, code 63, where the fit through codes 0 and 8 is furthest from its points.
 Away from the chosen code the model runs long, because the trip voltage rises with the logarithm

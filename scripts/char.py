@@ -39,6 +39,7 @@ FIRST_MARGIN = 1.6
 FIT_MARGIN = 1.15           # c -/+ 4 against the first fit
 SPREAD_MARGIN = 1.25        # supply and temperature against 1.8 V, 27 C
 RUN_TIMEOUT_S = 1200
+ICARUS_TIMEOUT_S = 60
 
 # One maximum step for every period run, so that the fit points carry the same step error.
 # The period moves 0.2 % between 200 and 25 ns, and halving 25 ns moves it by 0.004 %
@@ -375,15 +376,23 @@ def compile_program(path, top, sources):
     return path
 
 
+def run_icarus(program, arguments, folder, name, what):
+    """The 'name = value' lines of one vvp run, logged as NAME.log; a failed run is an error."""
+    try:
+        done = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True,
+                              cwd=folder, stdin=subprocess.DEVNULL, timeout=ICARUS_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{what} ran past {ICARUS_TIMEOUT_S} s in {name}") from None
+    output = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(" ".join(arguments) + "\n" + output)
+    if done.returncode != 0 or re.search(r"^(FATAL|ERROR)", output, re.M):
+        raise CharError(f"{what} failed in {name}: {output.strip().splitlines()[0] if output.strip() else 'no output'}")
+    return dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+
+
 def run_fit(program, code_a, period_a, code_b, period_b, folder):
     arguments = [f"+code_a={code_a}", f"+period_a_us={period_a!r}", f"+code_b={code_b}", f"+period_b_us={period_b!r}"]
-    done = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True,
-                          cwd=folder, stdin=subprocess.DEVNULL)
-    output = done.stdout + done.stderr
-    (Path(folder) / f"fit_c{code_a}_c{code_b}.log").write_text(" ".join(arguments) + "\n" + output)
-    if done.returncode != 0:
-        raise CharError(f"the trim fit failed: {output.strip().splitlines()[0] if output.strip() else 'no output'}")
-    found = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    found = run_icarus(program, arguments, folder, f"fit_c{code_a}_c{code_b}", "the trim fit")
     try:
         return {"t0_us": float(found["t0_us"]), "k_us": float(found["k_us"]), "code": int(found["code"]),
                 "refit_low": int(found["refit_low"]), "refit_high": int(found["refit_high"])}
@@ -406,20 +415,11 @@ def run_model(program, parameters, code, vdd, temp, folder):
     arguments = [f"+{name}={value!r}" for name, value in parameters.items()]
     arguments += [f"+vdd={vdd!r}", f"+temp={temp!r}", f"+trim={code}"]
     name = f"model_c{code}_{vdd:.2f}v_{temp}c".replace(".", "p")
-    try:
-        done = subprocess.run(["vvp", "-n", str(program), *arguments], capture_output=True, text=True,
-                              cwd=folder, stdin=subprocess.DEVNULL, timeout=60)
-    except subprocess.TimeoutExpired:
-        raise CharError(f"the model ran past 60 s at {name}") from None
-    output = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(" ".join(arguments) + "\n" + output)
-    if done.returncode != 0 or re.search(r"^(FATAL|ERROR)", output, re.M):
-        raise CharError(f"the model failed at {name}: {output.strip().splitlines()[0] if output.strip() else 'no output'}")
-    found = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    found = run_icarus(program, arguments, folder, name, "the model")
     try:
         return float(found["period_us"]), int(found["code"])
     except (KeyError, ValueError):
-        raise CharError(f"the model printed no period at {name}") from None
+        raise CharError(f"the model printed no period in {name}") from None
 
 
 def model_errors(bench, parameters, code, spread, ends, fit_codes):
@@ -478,8 +478,8 @@ def characterise(bench):
         futures = [pool.submit(bench.period, *point) for point in points]
         spread = [future.result() for future in futures]
         leak_pct = leak.result()
-    frequency = {(vdd, temp): 1000.0 / period for (_, vdd, temp, _), period in zip(points, spread)}
     period_at_code = {(vdd, temp): period for (_, vdd, temp, _), period in zip(points, spread)}
+    frequency = {point: 1000.0 / period for point, period in period_at_code.items()}
 
     # MODEL AGAINST TRANSISTORS
     parameters = model_parameters(low, high, refit, period_at_code)
