@@ -288,7 +288,8 @@ the whole circuit with one stage held charging, and the leakage share lies below
 current resolution, so only its pass is meaningful.
 
 All figures are from the clean-clone CI run (``.ci/run``) of commit 56121b1, which took 14.1
-minutes on 8 cores. The verdict of each configuration was SIGNOFF PASS: ``signoff/foyertimer.toml``
+minutes on 8 cores. The run of 7af9cfa, after a change to char's Icarus runner alone, gave the
+same figures in 16.0 minutes. The verdict of each configuration was SIGNOFF PASS: ``signoff/foyertimer.toml``
 (the rows above and the five planted faults), ``signoff/ft_ring.toml`` (zero DRC errors in KLayout
 and Magic, an LVS match, and ft_ring alone at 8.03 kHz at tt, 6.66 kHz at ss_cold and 10.23 kHz at
 ff_hot, limit 6.2 to 10.8 kHz) and ``signoff/crossings.toml`` (the crossings of process and
