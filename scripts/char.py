@@ -91,6 +91,11 @@ def ratio(code):
     return 0.70 + 0.01 * code
 
 
+def first_window_us(code):
+    """Transient window for a period not yet known, from the first guess at this code."""
+    return FIRST_GUESS_US / ratio(code) * FIRST_MARGIN
+
+
 def node(name):
     return "xdut.q0" if name == "q0" else f"xdut.xring.{name}"
 
@@ -458,7 +463,7 @@ def characterise(bench):
     nominal = (NOMINAL_VDD, NOMINAL_TEMP)
 
     # END CODES AND FIRST FIT
-    ends = bench.periods_at([(code, *nominal, FIRST_GUESS_US / ratio(code) * FIRST_MARGIN) for code in CODES])
+    ends = bench.periods_at([(code, *nominal, first_window_us(code)) for code in CODES])
     first = bench.fit(CODES[0], ends[0], CODES[1], ends[1])
     say(f"first fit: T0 {first['t0_us']:.4f} us, K {first['k_us']:.4f} us, code {first['code']}")
 

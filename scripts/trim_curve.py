@@ -16,14 +16,10 @@ TABLE = "trim_curve.csv"
 COLUMNS = ("corner", "code", "vdd", "temp", "period_us")
 
 
-def window_estimate_us(code):
-    # char's window for its end codes, so codes 0 and 63 repeat char's runs exactly
-    return char.FIRST_GUESS_US / char.ratio(code) * char.FIRST_MARGIN
-
-
 def measure_curve(bench):
     vdd, temp = char.NOMINAL_VDD, char.NOMINAL_TEMP
-    points = [(code, vdd, temp, window_estimate_us(code)) for code in CODES]
+    # char's window for its end codes, so codes 0 and 63 repeat char's runs exactly
+    points = [(code, vdd, temp, char.first_window_us(code)) for code in CODES]
     return dict(zip(CODES, bench.periods_at(points)))
 
 

@@ -14,11 +14,20 @@ import trim_curve  # noqa: E402
 SCRIPT = ROOT / "scripts" / "trim_curve.py"
 
 
+class RecordingBench:
+    def periods_at(self, points):
+        self.points = points
+        return [100.0 + code for code, *_ in points]
+
+
 def test_end_codes_use_the_char_window():
     # the same window as char's end codes, so codes 0 and 63 repeat char's runs
+    bench = RecordingBench()
+    trim_curve.measure_curve(bench)
+    windows = {code: window for code, _, _, window in bench.points}
     for code in (0, 63):
-        assert trim_curve.window_estimate_us(code) == pytest.approx(char.FIRST_GUESS_US / char.ratio(code) * char.FIRST_MARGIN)
-    assert trim_curve.window_estimate_us(0) > trim_curve.window_estimate_us(63)
+        assert windows[code] == pytest.approx(char.FIRST_GUESS_US / char.ratio(code) * char.FIRST_MARGIN)
+    assert windows[0] > windows[63]
 
 
 def test_table_rows(tmp_path):
