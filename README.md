@@ -125,7 +125,7 @@ Two commands do everything on a fresh machine:
 `make test` runs the project's own tests alone (pytest), and `make signoff` the sign-off alone.
 `make layout` draws ft_ring, `make layout_png` its picture, and `make crossings` reruns the
 crossings outside CI (about 5 minutes on 8 cores). `make counter_tb` runs the counter's bench and
-`make flow` the counter's flow by hand. `.ci/run` took 14 to 16 minutes on 8 cores.
+`make flow` the counter's flow by hand. `.ci/run` took 14 to 18 minutes on 8 cores.
 `make trim_curve` measures the period at nine trim codes at tt, ss_cold and ff_hot outside CI
 (about 7 minutes on 2 cores) and writes `doc/data/trim_curve.csv`. `make plots` draws the
 datasheet's plots in doc/ from that file, the char records of a sign-off run (`CHAR_RUN`) and a
