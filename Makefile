@@ -6,7 +6,7 @@ FIT_SOURCES := model/ft_trim_fit.sv model/ft_trim_fit_run.sv
 MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_run.sv
 COUNTER_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv rtl/ft_wake_counter.sv tb/ft_wake_counter_tb.sv
 
-.PHONY: all build typical counter_tb test signoff layout layout_png crossings flow trim_curve plots clean
+.PHONY: all build typical counter_tb test signoff layout extract lef layout_png crossings flow trim_curve plots clean
 
 all: build test
 
@@ -18,7 +18,7 @@ build:
 	iverilog -g2012 -s ft_wake_counter_tb -o build/counter/ft_wake_counter_tb.vvp $(COUNTER_SOURCES)
 
 # The oscillator at the typical corner: frequency, edge and power.
-typical: layout
+typical: layout extract
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 # The wake counter's bench and reset test, as the counter_tb bench runs them.
@@ -29,21 +29,44 @@ counter_tb:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn ft_ring and its picture for the documents.
+# The four drawn blocks and the macro that places them, its LEF abstract and the pictures for
+# the documents.
+LEAVES := ft_iref ft_trim ft_ring ft_schmitt
 layout:
-	$(PYTHON) layout/ft_ring.py build/gds/ft_ring.gds
+	for cell in $(LEAVES); do $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+	$(PYTHON) layout/foyertimer.py build/gds build/gds/foyertimer.gds
+
+# The project's extracted netlists: Magic's, with every res_xhigh_po length times xhigh_tc and
+# identical parallel MOSFETs merged (scripts/pex_netlist.py). Their configurations name the
+# project's netlist through [vars] pex, which is emptied here to extract Magic's first. ft_ring and
+# ft_schmitt are simulated from Magic's own, extracted here too so that the name test reads every cell.
+PEX_CELLS := ft_iref:signoff/ft_iref.toml ft_trim:signoff/ft_trim.toml foyertimer:signoff/foyertimer_macro.toml
+MAGIC_CELLS := ft_ring:signoff/ft_ring.toml ft_schmitt:signoff/ft_schmitt.toml
+extract:
+	mkdir -p build/pex
+	for entry in $(PEX_CELLS); do \
+	  signoff extract -D pex= $${entry#*:} $${entry%%:*} || exit 1; \
+	  $(PYTHON) scripts/pex_netlist.py build/extracted/$${entry%%:*}.spice build/pex/$${entry%%:*}.spice || exit 1; \
+	done
+	for entry in $(MAGIC_CELLS); do signoff extract $${entry#*:} $${entry%%:*} || exit 1; done
+
+lef:
+	mkdir -p build/lef
+	bash layout/lef.sh build/gds/foyertimer.gds build/lef/foyertimer.lef
 
 layout_png: layout
 	$(PYTHON) layout/ft_ring_png.py build/gds/ft_ring.gds doc/ft_ring_layout.png
+	$(PYTHON) layout/ft_ring_png.py build/gds/foyertimer.gds doc/foyertimer_layout.png
 
-signoff: layout
-	for config in signoff/foyertimer.toml signoff/ft_ring.toml signoff/crossings.toml; do signoff run $$config || exit 1; done
+SIGNOFF_CONFIGS := foyertimer ft_ring ft_iref ft_trim ft_schmitt foyertimer_macro crossings
+signoff: layout extract lef
+	for config in $(SIGNOFF_CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 # Short benches at the crossings, outside CI; doc/crossings.rst records the results. Each bench
 # leaves its figures in build/crossings/BENCH/spec/values.csv.
 CROSSINGS := benches/crossings_all.toml
 EVERY_CROSSING := ss_rc_low,ff_rc_high,ss_rc_low_cold,ff_rc_high_hot,sf_nominal,sf_cold,sf_cold_1v98,sf_hot,sf_hot_1v62,fs_nominal,fs_cold,fs_cold_1v98,fs_hot,fs_hot_1v62,ff_hot_1v62
-crossings: layout
+crossings: layout extract
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS) iref_start iref_loop osc --corner $(EVERY_CROSSING) --out build/crossings/short | tee build/crossings/short.log
 	signoff sim $(CROSSINGS) reach --corner ss_rc_low,ff_rc_high --out build/crossings/reach | tee build/crossings/reach.log
@@ -60,7 +83,7 @@ flow:
 TRIM_CURVE_RUN := build/trim_curve/runs
 SHEET_CORNERS := tt ss_cold ff_hot
 TRIM_CURVE_TABLES = $(foreach corner,$(SHEET_CORNERS),$(TRIM_CURVE_RUN)/spec/trim_curve/$(corner)/trim_curve.csv)
-trim_curve: layout
+trim_curve: layout extract
 	mkdir -p build/trim_curve doc/data
 	CHAR_JOBS=2 signoff sim benches/trim_curve.toml trim_curve --corner tt,ss_cold,ff_hot -j 1 --out $(TRIM_CURVE_RUN) | tee build/trim_curve/runs.log
 	{ echo "# transistor periods, extracted ft_ring, from make trim_curve at commit $$(git describe --always --dirty)"; \

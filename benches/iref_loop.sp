@@ -18,8 +18,8 @@ Rsup vsup vdd 10
 * Every loop of the core passes through xrg, and nb and ng are both high-impedance nodes, so
 * neither injection alone reads the loop gain. A current source across xrg is the Norton form
 * of a voltage source in series with it at its ng end (vinj = 1 A times its resistance, read from
-* an identical resistor at the same corner). A current source into ng injects at the same point.
-xrcopy rtest 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=100
+* an identical resistor at the same corner, its length scaled by xhigh_tc as the extraction's is). A current source into ng injects at the same point.
+xrcopy rtest 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l={100*xhigh_tc}
 Vrtest rtest 0 dc 0.01
 Ivolt xdut.nb xdut.ng dc 0 ac 1
 Icurr 0 xdut.ng dc 0 ac 0

@@ -1,5 +1,4 @@
 foyertimer trim reach, codes 0 and 63 into a standard-cell load
-.include $ROOT/spice/foyertimer.spice
 
 * SUPPLY
 vsup vsup 0 {vdd}
@@ -28,9 +27,9 @@ xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer
 xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
 
 * START STATE, STAGE 0 ON
-.ic v(xdut.xring.n0)={vdd} v(xdut.q0)=0 v(xdut.xring.qb0)={vdd}
-.ic v(xdut.xring.n1)=0 v(xdut.xring.q1)={vdd} v(xdut.xring.qb1)=0
-.ic v(xdut.xring.n2)=0 v(xdut.xring.q2)={vdd} v(xdut.xring.qb2)=0
+.ic v(xdut.xring_n0)={vdd} v(xdut.q0)=0 v(xdut.xring_qb0)={vdd}
+.ic v(xdut.xring_n1)=0 v(xdut.xring_q1)={vdd} v(xdut.xring_qb1)=0
+.ic v(xdut.xring_n2)=0 v(xdut.xring_q2)={vdd} v(xdut.xring_qb2)=0
 
 .control
 set num_threads=1

@@ -1,5 +1,4 @@
 foyertimer start-up from a 100 us supply ramp, against a copy started with one stage on
-.include $ROOT/spice/foyertimer.spice
 
 * RAMPED PART, EVERY NODE FROM ZERO
 vsup vsup 0 pwl(0 0 100u {vdd})
@@ -24,9 +23,9 @@ rtrimref4 trimref4 vddref 1k
 rtrimref5 trimref5 0 1k
 xref vddref 0 trimref0 trimref1 trimref2 trimref3 trimref4 trimref5 clkref foyertimer
 xloadref clkref 0 0 vsupref vsupref clkrefb sky130_fd_sc_hd__inv_1
-.ic v(xref.xring.n0)={vdd} v(xref.q0)=0 v(xref.xring.qb0)={vdd}
-.ic v(xref.xring.n1)=0 v(xref.xring.q1)={vdd} v(xref.xring.qb1)=0
-.ic v(xref.xring.n2)=0 v(xref.xring.q2)={vdd} v(xref.xring.qb2)=0
+.ic v(xref.xring_n0)={vdd} v(xref.q0)=0 v(xref.xring_qb0)={vdd}
+.ic v(xref.xring_n1)=0 v(xref.xring_q1)={vdd} v(xref.xring_qb1)=0
+.ic v(xref.xring_n2)=0 v(xref.xring_q2)={vdd} v(xref.xring_qb2)=0
 
 .control
 set num_threads=1

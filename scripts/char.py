@@ -17,7 +17,6 @@ sys.path.insert(0, str(Path(__file__).absolute().parent))
 import char_measure as measure  # noqa: E402
 
 ROOT = Path(__file__).absolute().parents[1]
-TOP_NETLIST = ROOT / "spice" / "foyertimer.spice"
 FIT_SOURCES = [ROOT / "model" / "ft_trim_fit.sv", ROOT / "model" / "ft_trim_fit_run.sv"]
 MODEL_SOURCES = [ROOT / "model" / "ft_trim_fit.sv", ROOT / "model" / "ft_osc_model.sv",
                  ROOT / "model" / "ft_osc_model_run.sv"]
@@ -47,23 +46,23 @@ ICARUS_TIMEOUT_S = 60
 PERIOD_STEP_US = 0.025
 
 # START STATE
-# Stage 0 on, stage 1 in reset, stage 2 charging from zero. q0 is a port of ft_ring, so ngspice
-# names that node after the foyertimer net it connects to (xdut.q0), not xdut.xring.q0.
+# Stage 0 on, stage 1 in reset, stage 2 charging from zero. The macro's extraction is flat, so an
+# inner net of ft_ring is xring_NAME, and q0, a net of the top level, keeps its own name.
 START_STATE = {"n0": "vdd", "q0": "0", "qb0": "vdd",
                "n1": "0", "q1": "vdd", "qb1": "0",
                "n2": "0", "q2": "vdd", "qb2": "0"}
 
 # LEAKAGE PROBES
-# The devices are found in the simulated ft_ring by their terminals and model, because an
+# The devices are found in the simulated macro by their terminals and model, because an
 # extracted netlist names its devices anew and may split one into parallel fingers.
 IREF_NODESET = 0.45
 MIN_LEG_CURRENT = 1e-9      # far below the 10 nA budget, so only a dead reference trips it
 
-RING_CELL = "ft_ring"
+MACRO_CELL = "foyertimer"
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
-LEAK_PATH = {"model": PFET, "gate": "q2", "channel": {"n2", "sp2"}}   # thyristor PMOS of stage 2
-LEG_PATH = {"model": NFET, "gate": "qb0", "channel": {"n1", "vss"}}   # reset NMOS of stage 1
+LEAK_PATH = {"model": PFET, "gate": "xring_q2", "channel": {"xring_n2", "xring_sp2"}}   # thyristor PMOS of stage 2
+LEG_PATH = {"model": NFET, "gate": "xring_qb0", "channel": {"xring_n1", "vss"}}        # reset NMOS of stage 1
 
 LOG_FAILURES = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -97,7 +96,7 @@ def first_window_us(code):
 
 
 def node(name):
-    return "xdut.q0" if name == "q0" else f"xdut.xring.{name}"
+    return "xdut.q0" if name == "q0" else f"xdut.xring_{name}"
 
 
 # RING DEVICES
@@ -151,14 +150,14 @@ def find_devices(lines, model, gate, channel):
                 raise CharError(f"{words[0]} carries {key}={parameters[key]}, which the probe would not count")
         found.append(words[0])
     if not found:
-        raise CharError(f"no {model} with gate {gate} between {' and '.join(sorted(channel))} in {RING_CELL}")
+        raise CharError(f"no {model} with gate {gate} between {' and '.join(sorted(channel))} in {MACRO_CELL}")
     return found
 
 
 def ring_probes(netlist_text):
     """Current probes of the leaking PMOS and of the leg's reset NMOS, parallel devices listed apart."""
-    lines = subcircuit_lines(netlist_text, RING_CELL)
-    return {role: [f"@m.xdut.xring.{name}.m{path['model']}[id]" for name in find_devices(lines, **path)]
+    lines = subcircuit_lines(netlist_text, MACRO_CELL)
+    return {role: [f"@m.xdut.{name}.m{path['model']}[id]" for name in find_devices(lines, **path)]
             for role, path in (("leak", LEAK_PATH), ("leg", LEG_PATH))}
 
 
@@ -225,7 +224,7 @@ class Bench:
         self.folder = Path(environment["SIGNOFF_DIR"]).absolute()
         self.res = environment["SIGNOFF_RES"]
         measure.xhigh_tc(NOMINAL_TEMP, self.res)
-        for path in (self.header, self.netlist, TOP_NETLIST, *FIT_SOURCES, *MODEL_SOURCES):
+        for path in (self.header, self.netlist, *FIT_SOURCES, *MODEL_SOURCES):
             if not path.is_file():
                 raise CharError(f"missing file {path}")
         check_cell_library(self.header, environment)
@@ -243,7 +242,6 @@ class Bench:
         return f"""{title}
 .include {self.header}
 .include {self.netlist}
-.include {TOP_NETLIST}
 
 {overrides(vdd, temp, factor)}
 * SOLVER

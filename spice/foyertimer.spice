@@ -4,9 +4,4 @@ xiref vdd vss iref ft_iref
 xtrim vdd vss iref ringin trim0 trim1 trim2 trim3 trim4 trim5 ft_trim
 xring vdd vss ringin q0 ft_ring
 xschmitt vdd vss q0 clk ft_schmitt
-
-* WIRE LOAD
-cwire_iref iref vss 30f
-cwire_ringin ringin vss 30f
-cwire_q0 q0 vss 10f
 .ends foyertimer

@@ -8,7 +8,7 @@ xmn1 nb va vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=3 mult=3 ad=2.9 as=2.9 pd=
 xmn2 pd ng va vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower, sets Vgs1 across R
 * Every loop of the core passes through this gate resistor, so the loop
 * bench injects across it. Its pole with the gate of xmn2 lies at a few MHz.
-xrg nb ng vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xrg nb ng vss sky130_fd_pr__res_xhigh_po w=0.35 l={100*xhigh_tc}
 xcc nb vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; dominant pole of the Vgs/R loop
 
 * Ten segments, because one 4 mm body can converge to a false operating point.
@@ -72,10 +72,4 @@ xmsl s vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=10 mult=10 ad=2.9 as=2.9 p
 xmip sb s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmin sb s vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms pd sb vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; boost current, 1.7 uA peak at tt
-
-* WIRE LOAD
-cwpd pd vss 5f ; wire load
-cwnb nb vss 2f ; wire load
-cwva va vss 2f ; wire load
-cwout iref vss 3f ; wire load
 .ends ft_iref

@@ -242,46 +242,72 @@ def test_header_without_the_cell_library_fails(tmp_path):
 
 
 # RING DEVICES FOR THE LEAKAGE
+RING_PORTS = {"vdd": "vdd", "vss": "vss", "iin": "ringin", "q0": "q0"}
+MACRO_HEAD = """.subckt foyertimer vdd vss trim0 trim1 trim2 trim3 trim4 trim5 clk
+xiref vdd vss iref ft_iref
+xtrim vdd vss iref ringin trim0 trim1 trim2 trim3 trim4 trim5 ft_trim
+xschmitt vdd vss q0 clk ft_schmitt
+"""
+
+
+def flat_macro(ring_text):
+    """foyertimer with ft_ring's devices written flat, its inner nets renamed as the macro's
+    extraction names them (n0 becomes xring_n0), and the other blocks as instances."""
+    body = ring_text.split(".subckt ft_ring", 1)[1].split(".ends", 1)[0].splitlines()[1:]
+    lines = []
+    for line in body:
+        words = re.split(r"\s[;$]", line, maxsplit=1)[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        renamed = [RING_PORTS.get(net, f"xring_{net}") for net in nodes]
+        lines.append(" ".join([words[0]] + renamed + words[1 + len(nodes):]))
+    return MACRO_HEAD + "\n".join(lines) + "\n.ends foyertimer\n"
+
+
 def probe_names(text):
-    return {role: [probe.split(".")[3] for probe in probes] for role, probes in char.ring_probes(text).items()}
+    return {role: [probe.split(".")[2] for probe in probes] for role, probes in char.ring_probes(text).items()}
 
 
-def test_ring_devices_in_the_schematic():
-    text = (ROOT / "spice" / "ft_ring.spice").read_text()
-    assert char.ring_probes(text) == {"leak": ["@m.xdut.xring.xmpt2.msky130_fd_pr__pfet_01v8[id]"],
-                                      "leg": ["@m.xdut.xring.xmnr1.msky130_fd_pr__nfet_01v8[id]"]}
+def test_ring_devices_in_the_schematic_written_flat():
+    text = flat_macro((ROOT / "spice" / "ft_ring.spice").read_text())
+    assert char.ring_probes(text) == {"leak": ["@m.xdut.xmpt2.msky130_fd_pr__pfet_01v8[id]"],
+                                      "leg": ["@m.xdut.xmnr1.msky130_fd_pr__nfet_01v8[id]"]}
 
 
 def test_ring_devices_in_the_extracted_form():
     # The thyristor PMOS is two fingers, one with drain and source swapped.
-    assert probe_names((CASES / "ft_ring_extracted.spice").read_text()) == {"leak": ["x34", "x40"], "leg": ["x29"]}
+    text = flat_macro((CASES / "ft_ring_extracted.spice").read_text())
+    assert probe_names(text) == {"leak": ["x34", "x40"], "leg": ["x29"]}
 
 
 def test_ring_devices_among_other_cells_and_continuations():
-    text = ("* cells\n.subckt ft_other vdd vss\nxmpt2 n2 q2 sp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5\n.ends\n"
-            ".SUBCKT FT_RING VDD VSS IIN Q0\n"
-            "XA N2 Q2 SP2 VDD sky130_fd_pr__pfet_01v8\n+ W=2 L=0.5 $ a finger\n"
-            "XB N1 QB0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4\n"
-            "XC N2 Q1 SP2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5\n"
-            "XD N1 QB0 VSS VSS sky130_fd_pr__pfet_01v8 W=0.42 L=4\n.ENDS\n")
+    text = ("* cells\n.subckt ft_other vdd vss\nxmpt2 xring_n2 xring_q2 xring_sp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5\n"
+            ".ends\n.SUBCKT FOYERTIMER VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK\n"
+            "XA XRING_N2 XRING_Q2 XRING_SP2 VDD sky130_fd_pr__pfet_01v8\n+ W=2 L=0.5 $ a finger\n"
+            "XB XRING_N1 XRING_QB0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4\n"
+            "XC XRING_N2 XRING_Q1 XRING_SP2 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5\n"
+            "XD XRING_N1 XRING_QB0 VSS VSS sky130_fd_pr__pfet_01v8 W=0.42 L=4\n.ENDS\n")
     assert probe_names(text) == {"leak": ["xa"], "leg": ["xb"]}
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("xmpt2 n2 q2 sp2", "xmpt2 n2 q1 sp2"), "gate q2 between n2 and sp2"),
-    (lambda text: text.replace("xmnr1 n1 qb0 vss", "xmnr1 n1 qb0 sn1"), "gate qb0 between n1 and vss"),
-    (lambda text: text.replace(".subckt ft_ring", ".subckt ft_ring2"), "no subcircuit ft_ring"),
-    (lambda text: text.replace("xmpt2 n2 q2 sp2 vdd sky130_fd_pr__pfet_01v8 w=2",
-                               "xmpt2 n2 q2 sp2 vdd sky130_fd_pr__pfet_01v8 m=2 w=2"), "m=2"),
+    (lambda text: text.replace("xmpt2 xring_n2 xring_q2 xring_sp2", "xmpt2 xring_n2 xring_q1 xring_sp2"),
+     "gate xring_q2 between xring_n2 and xring_sp2"),
+    (lambda text: text.replace("xmnr1 xring_n1 xring_qb0 vss", "xmnr1 xring_n1 xring_qb0 xring_sn1"),
+     "gate xring_qb0 between vss and xring_n1"),
+    (lambda text: text.replace(".subckt foyertimer", ".subckt foyertimer2"), "no subcircuit foyertimer"),
+    (lambda text: text.replace("xmpt2 xring_n2 xring_q2 xring_sp2 vdd sky130_fd_pr__pfet_01v8 w=2",
+                               "xmpt2 xring_n2 xring_q2 xring_sp2 vdd sky130_fd_pr__pfet_01v8 m=2 w=2"), "m=2"),
 ])
 def test_missing_or_multiplied_ring_device_fails(change, message):
-    text = change((ROOT / "spice" / "ft_ring.spice").read_text())
+    text = change(flat_macro((ROOT / "spice" / "ft_ring.spice").read_text()))
     with pytest.raises(char.CharError, match=message):
         char.ring_probes(text)
 
 
 def test_missing_probe_in_the_log_fails():
-    probes = ["@m.xdut.xring.x34.msky130_fd_pr__pfet_01v8[id]", "@m.xdut.xring.x40.msky130_fd_pr__pfet_01v8[id]"]
+    probes = ["@m.xdut.x34.msky130_fd_pr__pfet_01v8[id]", "@m.xdut.x40.msky130_fd_pr__pfet_01v8[id]"]
     log = f"{probes[0]}[0] = -2.0e-15\n{probes[1]}[0] = 3.0e-15\n"
     assert char.read_currents(log, probes, "leak") == pytest.approx(5.0e-15)
     with pytest.raises(char.CharError, match="x40"):
@@ -290,7 +316,8 @@ def test_missing_probe_in_the_log_fails():
 
 # LEAKAGE RUN IN NGSPICE
 def leak_run(folder, ring):
-    """leak_pct at code 28 with the typical models and the given ft_ring, the other cells as drawn."""
+    """leak_pct at code 28 with the typical models and the given ft_ring written flat into the
+    macro, the other cells from their schematics."""
     folder.mkdir()
     header = folder / "header.spice"
     header.write_text("\n".join(kit.model_header() + [
@@ -298,7 +325,7 @@ def leak_run(folder, ring):
         ".param xhigh_tc=0.99507", f'.include "{kit.cell_library()}"']) + "\n")
     cells = [(ROOT / "spice" / f"{cell}.spice").read_text() for cell in ("ft_iref", "ft_trim", "ft_schmitt")]
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(cells + [ring.read_text()]))
+    netlist.write_text("\n".join(cells + [flat_macro(ring.read_text())]))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     bench = char.Bench({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
                         "SIGNOFF_RES": "typ", "PDK_ROOT": str(kit.pdk_root())})

@@ -64,3 +64,41 @@ def test_missing_xhigh_tc_gives_no_resistance(tmp_path):
     value, log = run_case(tmp_path, None)
     assert value is None
     assert "Undefined parameter [xhigh_tc]" in log
+
+
+# THE COEFFICIENT ON THE EXTRACTED REFERENCE
+# A short run at 70 C against 27 C, each with its own xhigh_tc, shows the project's extracted
+# ft_iref moving as the schematic does, and Magic's own netlist, which draws each strip at its
+# drawn length, not moving by the factor at all.
+HOT_CASE = ROOT / "tests" / "cases" / "iref_hot.sp"
+HOT_POINTS = ((27, 0.99507), (70, 0.89432))
+
+
+def hot_current(tmp_path, netlist, temp, factor):
+    assert shutil.which("ngspice"), "ngspice not on PATH"
+    assert netlist.is_file(), f"{netlist} is missing: run make layout extract first"
+    title, body = HOT_CASE.read_text().split("\n", 1)
+    # The project's netlist carries the nominal factor, so the point's factor must come after it.
+    lines = [title] + kit.model_header() + [
+        f".include {netlist}", f".include {ROOT / 'spice' / 'ft_trim.spice'}",
+        f".temp {temp}", f".param xhigh_tc={factor}", ".options gmin=1e-15 rshunt=1e12", body]
+    path = tmp_path / f"hot_{netlist.parent.name}_{temp}.sp"
+    path.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    found = re.findall(r"^iref_na = (\S+)", result.stdout, re.MULTILINE)
+    assert found, result.stdout[-2000:] + result.stderr[-2000:]
+    return float(found[0])
+
+
+def hot_ratio(tmp_path, netlist):
+    (cold_temp, cold_factor), (hot_temp, hot_factor) = HOT_POINTS
+    return hot_current(tmp_path, netlist, hot_temp, hot_factor) / hot_current(tmp_path, netlist, cold_temp, cold_factor)
+
+
+def test_extracted_reference_moves_with_temperature_as_the_schematic(tmp_path):
+    schematic = hot_ratio(tmp_path, CELL)
+    project = hot_ratio(tmp_path, ROOT / "build" / "pex" / "ft_iref.spice")
+    magic = hot_ratio(tmp_path, ROOT / "build" / "extracted" / "ft_iref.spice")
+    assert project == pytest.approx(schematic, abs=0.005)
+    # Without the factor the resistor stays 10 % high at 70 C, so the current falls about that much further.
+    assert magic < schematic - 0.05
