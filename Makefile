@@ -55,8 +55,8 @@ lef:
 	bash layout/lef.sh build/gds/foyertimer.gds build/lef/foyertimer.lef
 
 layout_png: layout
-	$(PYTHON) layout/ft_ring_png.py build/gds/ft_ring.gds doc/ft_ring_layout.png
-	$(PYTHON) layout/ft_ring_png.py build/gds/foyertimer.gds doc/foyertimer_layout.png
+	$(PYTHON) layout/picture.py build/gds/ft_ring.gds doc/ft_ring_layout.png
+	$(PYTHON) layout/picture.py build/gds/foyertimer.gds doc/foyertimer_layout.png 640
 
 SIGNOFF_CONFIGS := foyertimer ft_ring ft_iref ft_trim ft_schmitt foyertimer_macro crossings
 signoff: layout extract lef

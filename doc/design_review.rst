@@ -205,3 +205,62 @@ faults were shown.
      - A second fault entry with the trim-leg patch fails trim_freq, where the model's code
        saturates at ss_cold.
      - fault trim_base_leg_60_model (trim_freq at ss_cold, 7.86 kHz at code 63)
+
+Review of the drawn macro
+-------------------------
+
+The plan for drawing ft_iref, ft_trim and ft_schmitt and signing off the whole macro was worked
+through against the sign-off tool's own help and the project as built. Five faults were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The planted circuit slips patch only the schematics of ft_trim and ft_iref. Once both are
+       drawn, a row either reruns on the unchanged layout and catches nothing, or the patched
+       schematic no longer matches the layout and the run fails as a crash.
+     - hides a fault
+     - Each slip is planted in the layout script and the schematic together, and its entry
+       rebuilds with ``make layout extract``, so LVS still matches and the row moves.
+     - faults trim_base_leg_60, trim_base_leg_60_model and iref_startup_gate in foyertimer.toml,
+       trim_base_leg_60 in ft_trim.toml
+   * - The top level's wire loads are ideal capacitors, on which LVS fails, so the macro could
+       never match and a crossed pin could never be caught.
+     - blocks the macro
+     - ``spice/foyertimer.spice`` is connectivity only, and the extraction carries the real
+       top-level wiring.
+     - lvs of foyertimer_macro.toml, fault trim_pins_crossed
+   * - A macro row held within 2 % of the leaves' figures cannot be computed, since one row has
+       one bound at every corner, and a macro 1.5 % slower than its leaves would pass it yet miss
+       8 kHz at ss_cold.
+     - misses a row
+     - foyertimer.toml lists the macro itself, so every binding row, char and the model run on
+       the whole extracted macro. The leaves keep DRC, LVS and their own rows, and
+       foyertimer_macro.toml checks the macro's DRC, flat LVS, LEF, area and clock.
+     - every row of foyertimer.toml, foyertimer_macro.toml
+   * - An unmerged ft_trim extraction holds over a thousand MOSFETs and would slow every
+       transient about five times. The mixed-signal trim search would then be the longest run in
+       CI.
+     - costs CI time
+     - The project's extracted netlist merges identical parallel units as m=N mult=N, so the
+       mismatch stays that of N units. The search is not built yet.
+     - tests/test_pex_netlist.py (the netlist differs from Magic's only in lengths and merged
+       units, and the macro holds at most 140 MOSFET instances), CI's wall time
+   * - Benches reach inside ft_iref by schematic names (jitter reads Rref from a device, iref_loop
+       injects through an unscaled resistor copy, iref_start sets stack nodes by .ic), which an
+       extraction renames or splits, and a resistor copy without xhigh_tc runs 6 to 11 % off
+       at the cold and hot corners.
+     - misses a row
+     - Every net a bench sets or probes is labelled in the layout, jitter reads Rref from a
+       scaled copy biased at the reference's own va, and every resistor copy carries xhigh_tc.
+     - tests/test_extracted_names.py, tests/test_xhigh_tc.py (Iref at 70 C on the extraction
+       against the schematic)
+
+Two lesser findings were taken in as well. Ten straight 434.5 um strips would make ft_iref about
+440 um long, so each segment is folded into four strips of 108.6 um joined in metal, all of one
+orientation between two dummy strips. Magic's plain ``lef write`` leaves gaps over q0 and the
+trigger nodes open to an SoC router, so the LEF is written with ``-hide`` (``make lef``).

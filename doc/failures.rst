@@ -266,3 +266,67 @@ Block currents through .probe
    block's vdd through a 0 V source. total_nw moved from 249.31 to 249.27 nW at tt (extracted
    ft_ring, ``signoff sim signoff/foyertimer.toml power --corner tt``), and the four blocks add up
    to it within 0.007 %.
+
+The drawn macro
+---------------
+
+Figures in this section come from the extractions of the drawn cells unless a note says
+otherwise, each from the command it names.
+
+Resistor length that only a corner can size
+   LVS and the extraction of ft_iref stopped on ``{LENGTH*xhigh_tc}``, because the sign-off's match
+   reads the schematic with no corner and xhigh_tc is a corner parameter. A default on the
+   ``.subckt`` line would have overridden every corner. The match now reads
+   ``spice/xhigh_tc_nominal.spice`` with the schematic, and the project's extracted netlist
+   carries ``.param xhigh_tc=1`` ahead of its subcircuit. Every simulation sets the corner's value
+   after them, and the later .param wins (ff_hot, ``signoff run signoff/ft_iref.toml``: 9.459 nA,
+   against 9.460 nA with the lengths scaled by hand and 8.33 nA at the drawn lengths).
+
+A nominal factor that outlived the corner's
+   The first 70 C test of the extracted reference read 0.752 for Iref at 70 C over 27 C, against
+   0.859 on the schematic. Its deck set xhigh_tc before including the project's netlist, whose
+   nominal .param then won, so the resistor ran without its coefficient. A deck that includes the
+   netlist must set xhigh_tc after it. The test now does, and reads 0.856.
+
+Scaled numbers in Magic's netlist
+   The first merge of the macro's netlist stopped on a perimeter written ``1.91234k``. Magic
+   lumps the whole vss diffusion of the dummies onto one device and writes large values with a
+   scale suffix. ``scripts/pex_netlist.py`` reads SPICE numbers with their suffixes.
+
+Simulator shunts on an unmerged array
+   ft_trim's own row read the ratio 2.7 % high at tt and 3.7 % at ff_hot on Magic's netlist of
+   1,165 unit devices. rshunt puts 1 TOhm on every inner node, which leaks about 0.3 nA into
+   iout. Without rshunt the same deck read 0.7023 against 0.7016 on the schematic. The project's
+   netlist merges the units into one instance per group, as the schematic writes them, which
+   removes the leak and is what every configuration now simulates.
+
+Spare slots in the trim array
+   The array has 235 slots for 233 units. The two spares, first drawn on the shared iin gate with
+   source and drain on vss, were counted by LVS as two extra devices, because only a dummy with
+   every terminal on one net is dropped. They are now vss-gated dummies at the ends of the middle
+   row. A later fix that ended the dummy poly 0.23 um into a dummy diffusion gave 722 Magic errors
+   (transistor width under 0.42 um) until the poly end was corrected.
+
+Latch-up spacing in ft_iref
+   KLayout found 28 LU.3 errors, P diffusion more than 15 um from an n-tap, in the 101 um PMOS
+   columns, which were tapped only under the vdd rail and down one side. The column gaps grew
+   from 1.0 to 1.2 um and carry an n-tap at every node row.
+
+Contacts that ended short
+   In ft_iref's W 1 NMOS strips and in the W 1 output NMOS of ft_schmitt a met1 link started just
+   outside a short contact column, which gave met1 spacing errors and, in ft_schmitt, an open
+   drain on out. Every link now starts inside its contact column. In ft_schmitt, implants drawn
+   0.125 um past each strip left slivers under the minimum implant width between strips, so each
+   row now has one implant band.
+
+Macro over its area
+   The first floor plan put ft_schmitt in a column of its own left of the ring and both supply
+   spines at the right edge. With the leaves as drawn it came to 212 by 234 um, about 49,600 um2
+   against the 45,000 um2 limit. ft_schmitt now sits in the empty lower-left corner of ft_ring's
+   own cell, at the left end of the q0 track, and the vdd spine runs down beside ft_trim onto the
+   ring's top rail, which gives 186.2 by 231.7 um (43,143 um2).
+
+Extraction of a netlist not yet written
+   ``signoff extract`` refused the macro while its configuration named the project's netlist,
+   which the extraction itself is needed to write. The configurations of ft_iref, ft_trim and
+   the macro name it through ``[vars] pex``, and ``make extract`` empties it with ``-D pex=``.

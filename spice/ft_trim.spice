@@ -40,7 +40,4 @@ xmb32 x32 iin vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 m=32 mult=32 ad=0.29 as=0
 xmt32 y32 iin x32 vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=32 mult=32 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms32 iout trim5 y32 vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* WIRE LOAD
-cwire_iin iin vss 60f   ; gate line across 233 units
-cwire_iout iout vss 20f
 .ends ft_trim

@@ -42,5 +42,6 @@ def render(gds, png, width=1400):
 if __name__ == "__main__":
     source = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ft_ring.gds"
     target = sys.argv[2] if len(sys.argv) > 2 else "doc/ft_ring_layout.png"
+    width = int(sys.argv[3]) if len(sys.argv) > 3 else 1400
     os.makedirs(os.path.dirname(target), exist_ok=True)
-    render(source, target)
+    render(source, target, width)
