@@ -13,24 +13,38 @@ an interrupt every programmed number of periods.
 
 The IP is delivered as:
 
-- the analog core, ``spice/foyertimer.spice`` with its four blocks, of which ft_ring is drawn
-  (``layout/ft_ring.py``, 181.2 by 78.8 um, 14279 um2);
+- the hard macro foyertimer, 186.2 by 231.7 um (43,143 um2), with every block drawn. ``make
+  layout`` writes its GDS (``build/gds/foyertimer.gds``), ``make lef`` its LEF abstract
+  (``build/lef/foyertimer.lef``) and ``make extract`` its extracted netlist
+  (``build/pex/foyertimer.spice``). The schematics are in ``spice/``, and ``spice/foyertimer.spice``
+  gives the connectivity of the top level;
 - the wake counter, ``rtl/ft_wake_counter.sv``, placed and routed by the stock OpenROAD flow
   (``flow/``);
 - a timed real-number model of the oscillator, ``model/ft_osc_model.sv``, for system simulation.
+
+None of the built views is committed. Each is made from the scripts by the make targets above.
 
 Pins
 ----
 
 Oscillator (foyertimer)
 
-==============  =========  ======================================================================
-Pin             Direction  Description
-==============  =========  ======================================================================
-vdd, vss        supply     1.62 to 1.98 V, one domain
-trim5 to trim0  input      Static trim code, trim5 is the MSB, rail levels; ratio 0.70 + 0.01 code
-clk             output     Full-swing clock into one sky130_fd_sc_hd input
-==============  =========  ======================================================================
+The pins are met2 shapes on the macro's edge, with the macro's lower left corner at (0, 0).
+
+==============  =========  =================================  ==========================================
+Pin             Direction  Place (um)                         Description
+==============  =========  =================================  ==========================================
+vdd             supply     top edge, x 166.42 to 168.42       1.62 to 1.98 V, one domain
+vss             supply     top edge, x 183.2 to 185.2         Ground
+trim0 to trim5  input      top edge, x 123.06 to 140.56,      Static trim code, trim5 is the MSB, rail
+                           3.5 apart                          levels; ratio 0.70 + 0.01 code
+clk             output     left edge, y 14.2 to 14.6          Full-swing clock into one sky130_fd_sc_hd
+                                                              input
+==============  =========  =================================  ==========================================
+
+The LEF abstract obstructs met1 to met5 over the whole macro but the pins, because q0 and the
+trigger nodes float while their stages charge and a wire routed over them would couple into the
+period.
 
 Wake counter (ft_wake_counter)
 
@@ -416,6 +430,12 @@ of the leg current and T0 + K / r has no term for it.
 The model is valid from 1.62 to 1.98 V and 0 to 70 C. The supply and temperature terms are
 linear on each side of 27 C, and a change of vdd, temp or trim acts at the next half period. An
 unknown trim bit drives clk unknown until the trim is known again.
+
+The model's clk toggles every half period, so its duty is 50 %. The macro's clk is low while
+stage 0 is on, one third of the period, and high for the other two thirds (66.2 % high at tt, X,
+the startup bench's settled copy in the CI run). Only the rising edges are timed: the model
+matches the transistors' period from rise to rise, and a design clocked by it must use the
+rising edge alone, as the wake counter does.
 
 Wake counter
 ------------

@@ -148,7 +148,8 @@ named.
        cap high left 1.6 and 1.7 % of trim reach on the schematic, against three sigma of 1.66 %.
      - misses the coverage goal
      - The n capacitors were re-centred on the first extraction (18.21 um, stage 0 17.44 um),
-       where the fixed wiring also narrows the passive spread. The reaches are 2.16 and 2.15 %.
+       where the fixed wiring also narrows the passive spread, and again on the macro's
+       extraction (18.06 um, stage 0 17.295 um).
      - signoff/crossings.toml rows cross_reach_low and cross_reach_high, goal cross_cover_pct
    * - ft_iref settled in 540 to 572 us from its zero-current state at sf and 70 C and at ff,
        70 C with res and cap high, against 500 us.

@@ -330,3 +330,24 @@ Extraction of a netlist not yet written
    ``signoff extract`` refused the macro while its configuration named the project's netlist,
    which the extraction itself is needed to write. The configurations of ft_iref, ft_trim and
    the macro name it through ``[vars] pex``, and ``make extract`` empties it with ``-D pex=``.
+
+Resistor strips slowed every transient
+   With ft_iref drawn, the macro's netlist held 45 res_xhigh_po bodies (the 40 strips of the
+   reference resistor, the two of the gate resistor and the dummies) where the schematic has
+   eleven, and the kit's behavioural body is slow to simulate. osc at tt took 31.8 s against
+   17.3 s with the strips joined (``signoff sim signoff/foyertimer.toml osc --corner tt``), and
+   the whole sign-off of foyertimer.toml took 27 minutes on five cores. The project's netlist now
+   joins strips in series into bodies of at most 500 um, which gives back the ten 434.5 um
+   segments (a single 4 mm body can converge to a false operating point), and splits each joint's
+   capacitance between the body's ends. osc at tt then took 21.5 s, and its frequency moved by
+   0.09 %.
+
+Trim coverage at the passive crossings, on the macro
+   The first clean-clone run with the whole macro drawn (commit cc91b07) missed the crossings'
+   coverage goal: cross_cover_pct -0.33. The trim reached 2.66 % below 8 kHz at ss with res and
+   cap low but only 1.35 % above at ff with res and cap high, against three sigma of 1.68 %.
+   The macro ran 0.6 % slower than the circuit with ft_ring alone drawn (7.971 against
+   8.018 kHz untrimmed at tt), mostly because the drawn reference delivers 0.8 % less than its
+   schematic (9.89 against 9.97 nA at tt). The n capacitors were shortened 0.8 %, to 18.06 um
+   and 17.295 um for stage 0, which gives reaches of 2.07 % and 2.00 %
+   (``signoff sim signoff/crossings.toml reach --corner ss_rc_low,ff_rc_high``).

@@ -333,9 +333,11 @@ Stages
 ~~~~~~
 
 The three stages are one drawing placed at x = 28, 72 and 116 um. Only the capacitor of stage 0
-differs (18.9 by 17.44 um against 18.9 by 18.21), as in the schematic. The n capacitors were
-shortened from 18.9 um (stage 0 18.1) on the first extraction, to re-centre the untrimmed
-frequency, which the wiring on n had moved 2.3 % slower at tt. Each leg's cascode pair sits at
+differs (18.9 by 17.295 um against 18.9 by 18.06), as in the schematic. The n capacitors were
+shortened from 18.9 um (stage 0 18.1) on the first extraction of ft_ring, to re-centre the
+untrimmed frequency, which the wiring on n had moved 2.3 % slower at tt, and again by 0.8 % on
+the first extraction of the whole macro, whose drawn reference and trim mirror ran it 0.6 %
+slower (the note on design failures). Each leg's cascode pair sits at
 the right of its stage, so n stays inside the stage. The cascode's shared drain, mpt's drain,
 mnt's gate, mnr's drain and the capacitor's top plate meet on an 18.7 um met2 segment.
 

@@ -216,8 +216,8 @@ RIGHT_EDGE = ARRAY_X + 10 * UNIT_L + 11 * ARRAY_SD + 4.6
 
 DIODE_X = 22.0
 STAGE_X = (28.0, 72.0, 116.0)
-N_CAP_LENGTH = 18.21
-N_CAP_LENGTH_FIRST = 17.44     # 4 % short, so the ring leaves the symmetric mode
+N_CAP_LENGTH = 18.06
+N_CAP_LENGTH_FIRST = 17.295    # 4 % short, so the ring leaves the symmetric mode
 BUS_X = (26.5, 160.5)
 
 # Unit order, dummies at both ends. D is the diode, A B C are legs 0 1 2.

@@ -37,7 +37,7 @@ xmpr0 q0 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 xmnr0 n0 qb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage from n
 xmpi0 qb0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits crowbar while q droops
 xmni0 qb0 q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc0 n0 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=17.44 $ 4 % short of stages 1 and 2 to leave the symmetric mode
+xc0 n0 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=17.295 $ 4 % short of stages 1 and 2 to leave the symmetric mode
 xcq0 q0 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ charge on q sets the trip density
 
 * STAGE 1 (reset by stage 0)
@@ -49,7 +49,7 @@ xmpr1 q1 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 xmnr1 n1 qb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpi1 qb1 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmni1 qb1 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.21
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.06
 xcq1 q1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * STAGE 2 (reset by stage 1)
@@ -61,7 +61,7 @@ xmpr2 q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 xmnr2 n2 qb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpi2 qb2 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmni2 qb2 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.21
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.06
 xcq2 q2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .ends ft_ring
