@@ -86,7 +86,7 @@ TRIM_CURVE_TABLES = $(foreach corner,$(SHEET_CORNERS),$(TRIM_CURVE_RUN)/spec/tri
 trim_curve: layout extract
 	mkdir -p build/trim_curve doc/data
 	CHAR_JOBS=2 signoff sim benches/trim_curve.toml trim_curve --corner tt,ss_cold,ff_hot -j 1 --out $(TRIM_CURVE_RUN) | tee build/trim_curve/runs.log
-	{ echo "# transistor periods, extracted ft_ring, from make trim_curve at commit $$(git describe --always --dirty)"; \
+	{ echo "# transistor periods, extracted macro, from make trim_curve at commit $$(git describe --always --dirty)"; \
 	  head -n 1 $(word 1,$(TRIM_CURVE_TABLES)); tail -q -n +2 $(TRIM_CURVE_TABLES); } > build/trim_curve/trim_curve.csv
 	cp build/trim_curve/trim_curve.csv doc/data/trim_curve.csv
 

@@ -83,8 +83,9 @@ Characteristics
 The figures come from the clean-clone CI run given at the end of this section, unless a row says
 otherwise. The source column says what was simulated:
 
-- X: ft_ring from its C-only extraction, with ft_iref, ft_trim and ft_schmitt as schematics with
-  junction areas and estimated wire loads;
+- X: the whole macro from its flat C-only extraction, every block drawn and the top-level wiring
+  included, in the project's netlist (the note on the layout, section Extracted netlists);
+- B: ft_iref with ft_trim as its load at code 28, each from its own extraction;
 - M: the timed model against X;
 - L: logic simulation of the RTL in Icarus around the model;
 - F: the flow's routed layout, timed with the flow's extracted parasitics.
@@ -107,14 +108,14 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - Source
    * - Frequency before trim, code 28
      -
-     - 8.018
+     - 8.019
      -
      - kHz
      - 7.6 to 8.4 (tt)
      - X
    * - Frequency sigma before trim, 30 mismatch samples
      -
-     - 0.59
+     - 0.60
      -
      - %
      - at most 5
@@ -127,72 +128,72 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      -
      - X, M
    * - Frequency after trim, 1.8 V, 27 C
-     - 7.976
-     - 8.013
-     - 8.013
+     - 7.984
+     - 8.015
+     - 8.015
      - kHz
      - 7.88 to 8.12
      - X
    * - Supply sensitivity after trim, 1.62 to 1.98 V
-     - 0.45
-     - 0.64
-     - 0.87
+     - 0.55
+     - 0.77
+     - 1.07
      - %/V
      - at most 3
      - X
    * - Deviation after trim over 0 to 70 C and 1.62 to 1.98 V
-     - 2.22
-     - 2.96
-     - 3.50
+     - 2.48
+     - 3.30
+     - 3.84
      - %
      - at most 8
      - X
    * - Trim reach below 8 kHz at code 0
-     - 4.87
+     - 4.99
      - 26.1
-     - 41.1
+     - 41.0
      - %
      - at least 0
      - X
    * - Trim reach above 8 kHz at code 63
-     - 5.48
+     - 5.60
      - 32.0
-     - 69.6
+     - 69.4
      - %
      - at least 0
      - X
    * - Trim coverage of the corners plus three sigma (goal)
-     - 3.10
+     - 3.21
      -
      -
      - %
      - at least 0
      - X
    * - Output transition, 10 to 90 %, at the load
-     - 0.092
-     - 0.110
-     - 0.153
+     - 0.089
+     - 0.107
+     - 0.143
      - ns
      - at most 1.5
      - X
    * - Supply power, 1.8 V, 27 C
      -
-     - 249.3
+     - 247.1
      -
      - nW
      - at most 500 (stretch 250)
      - X
    * - Start-up from a 100 us supply ramp
-     - 0.652
-     - 0.652
-     - 0.718
+     - 0.646
+     - 0.715
+     - 0.798
      - ms
      - at most 2
      - X
    * - Every period within 0.1 % (own row)
-     - 0.852
-     - 0.900
-     - 0.920
+     - 0.948
+     - 0.964
+     - 0.964
      - ms
      - at most 2
      - X
@@ -204,19 +205,19 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - 0.95 to 1.05
      - X
    * - Reference start from zero current, to 95 %
-     - 278
-     - 279
-     - 321
+     - 284
+     - 285
+     - 330
      - us
      - at most 500
-     - S
+     - B
    * - Reference loop phase margin
-     - 73.1
-     - 73.1
-     - 74.4
+     - 73.8
+     - 73.8
+     - 75.3
      - deg
      - at least 45
-     - S
+     - B
    * - Thyristor PMOS leakage into n, 70 C, 1.98 V (own row)
      - 1.1e-5
      - 2.1e-5
@@ -232,30 +233,30 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - at most 0.1
      - X
    * - Model period error at the trim point
-     - 0.011
-     - 0.056
-     - 0.056
+     - 0.002
+     - 0.020
+     - 0.020
      - %
      - at most 0.3
      - M
    * - Model period error away from the trim point
-     - 0.020
-     - 0.079
-     - 0.079
+     - 0.023
+     - 0.053
+     - 0.053
      - %
      - at most 2
      - M
    * - Model period error at code 0 (not judged)
      - 0.000
-     - 0.371
-     - 1.280
+     - 0.330
+     - 1.206
      - %
      -
      - M
    * - Model period error at code 63 (not judged)
-     - 0.027
-     - 0.423
-     - 1.727
+     - 0.062
+     - 0.498
+     - 1.805
      - %
      -
      - M
@@ -296,48 +297,53 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - F
 
 Typ is the tt figure. Min and max are taken over tt, ss_cold and ff_hot, and only tt is run where
-min and max are empty. The reference start and the loop margin come from benches of ft_iref with
-ft_trim as its load, so their source is the schematic (S). The jitter is estimated from .noise of
-the whole circuit with one stage held charging, and the leakage share lies below the simulator's
-current resolution, so only its pass is meaningful.
+min and max are empty. The jitter is estimated from .noise of the whole macro with one stage held
+charging, and the leakage share lies below the simulator's current resolution, so only its pass
+is meaningful.
 
-All figures are from the clean-clone CI run (``.ci/run``) of commit 56121b1, which took 14.1
-minutes on 8 cores. The run of 7af9cfa, after a change to char's Icarus runner alone, gave the
-same figures in 16.0 minutes. The verdict of each configuration was SIGNOFF PASS: ``signoff/foyertimer.toml``
-(the rows above and the five planted faults), ``signoff/ft_ring.toml`` (zero DRC errors in KLayout
-and Magic, an LVS match, and ft_ring alone at 8.03 kHz at tt, 6.66 kHz at ss_cold and 10.23 kHz at
-ff_hot, limit 6.2 to 10.8 kHz) and ``signoff/crossings.toml`` (the crossings of process and
-passives listed in the README).
+All figures are from the clean-clone CI run (``.ci/run``) of commit fda05fa, which took 15.1
+minutes on 8 cores. Every configuration ended SIGNOFF PASS: ``signoff/foyertimer.toml`` (the rows
+above and the four planted faults), ``signoff/foyertimer_macro.toml`` (DRC, flat LVS, the LEF,
+the macro's area of 43,143 um2 against 45,000, and the macro at code 28 at 8.02, 6.36 and 9.83
+kHz at tt, ss_cold and ff_hot), the four blocks' own configurations (DRC, LVS and one row each,
+listed in the README) and ``signoff/crossings.toml`` (the crossings of process and passives
+listed in the README).
 
 Power by block
 ~~~~~~~~~~~~~~
 
-The power bench puts an ammeter in each block's vdd pin and averages over the same three whole
-periods as the total (X, tt, 1.8 V, 27 C, same CI run).
+The macro's extraction is flat, so its blocks share one vdd. The power bench therefore builds the
+macro again from its four blocks, each from its own extraction and connected as the top level
+connects them, puts an ammeter in each block's vdd and averages over three whole periods of that
+copy's own clock (tt, 1.8 V, 27 C, same CI run). The macro's total is taken over its own periods
+in the same transient.
 
 =========================  ========  =====================================================
 Block                      Power nW  Note
 =========================  ========  =====================================================
-Reference (ft_iref)        55.6      Its two core branches, and the trim mirror's input
+Reference (ft_iref)        54.1      Its two core branches, and the trim mirror's input
                                      current, which ft_iref sources
 Trim mirror (ft_trim)      0.003     Sinks current only, so its output branch is paid in
                                      ft_ring's figure
-Ring (ft_ring)             188.7     The three legs and the MIM capacitors' recharge
-Restorer (ft_schmitt)      4.9       Schmitt trigger and its buffer
-Total                      249.3     The four blocks add up to the total within 0.01 %
+Ring (ft_ring)             188.3     The three legs and the MIM capacitors' recharge
+Restorer (ft_schmitt)      5.0       Schmitt trigger and its buffer
+Sum of the blocks          247.4
+Macro (X)                  247.1     The blocks' sum lies within 0.13 % of it (own row
+                                     power_blocks, at most 1 %)
 =========================  ========  =====================================================
 
 Pending and unmet
 -----------------
 
-Nothing is pending, and no row of the specification is unmet. Both stretch rows are met: power
-at 249.3 nW against 250 nW, by a narrow margin, and the jitter estimate at 0.057 % against 0.1 %.
-The jitter is an estimate from .noise with one stage held charging, because ngspice has no
+Nothing is pending, and no row of the specification is unmet on the extracted macro. Both
+stretch rows are met: power at 247.1 nW against 250 nW, and the jitter estimate at 0.057 % against
+0.1 %. The jitter is an estimate from .noise with one stage held charging, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
-Not checked by the sign-off: antenna and density rules on ft_ring, and the ring with ft_iref,
-ft_trim and ft_schmitt drawn, since only ft_ring is drawn. The fast Liberty view of the counter
-stops at 1.95 V, 30 mV below the top supply.
+Not checked by the sign-off: antenna and density rules on any cell. The crossings outside CI
+(``make crossings``) were last run before ft_iref, ft_trim and ft_schmitt were drawn, and those in
+``signoff/crossings.toml`` run on the macro. The fast Liberty view of the counter stops at 1.95 V,
+30 mV below the top supply.
 
 Curves
 ------
@@ -345,21 +351,22 @@ Curves
 .. image:: freq_supply_temp.png
 
 Frequency after trim against supply at 0, 27 and 70 C, one panel for each process corner, each at
-its own trim code (X, char's runs in the CI run of 56121b1).
+its own trim code (X, char's runs in the CI run of fda05fa).
 
 .. image:: trim_curve.png
 
-Period against trim code at 1.8 V and 27 C (X, ``make trim_curve`` at commit ba81afa, whose
-circuit is that of 56121b1), with the model's T0 + K/r from each corner's second fit in the CI run
-over it.
+Period against trim code at 1.8 V and 27 C (X, ``make trim_curve`` on the circuit of fda05fa),
+with the model's T0 + K/r from each corner's second fit in the CI run over it.
 
 .. image:: startup.png
 
-Start-up at tt from a 100 us supply ramp (X, the startup bench in the CI run of 56121b1).
+Start-up at tt from a 100 us supply ramp (X, the startup bench at tt on the circuit of fda05fa,
+``signoff sim signoff/foyertimer.toml startup --corner tt``).
 
-.. image:: ft_ring_layout.png
+.. image:: foyertimer_layout.png
 
-The drawn ft_ring.
+The drawn macro: ft_ring along the bottom with ft_schmitt in its lower left corner, ft_iref (the
+resistor array at the left and the PMOS columns) and ft_trim (the unit array) above it.
 
 Trim procedure
 --------------
@@ -385,9 +392,9 @@ Start-up and settling
 
 From a 100 us supply ramp, ft_iref boosts its mirror gate lines until its current is established.
 The ring starts from every node at zero, and leaves that symmetric state because stage 0's
-capacitor is 4 % smaller than the others. Full-swing oscillation is reached within 0.72 ms at every
+capacitor is 4 % smaller than the others. Full-swing oscillation is reached within 0.80 ms at every
 corner. The bias lines then settle for about another 0.2 ms, and the first periods run short. Every
-period is within 0.1 % of the settled one after 0.92 ms at worst (own row startup_settle, 2 ms).
+period is within 0.1 % of the settled one after 0.96 ms at worst (own row startup_settle, 2 ms).
 A wake counter enabled after 2 ms counts periods within a third of the model's 0.3 % agreement.
 
 Timed model
@@ -416,14 +423,14 @@ At ff_hot the chosen code is 4, so the second fit's pair is 0 and 8, and code 0 
 Corner      Code  Trim point  Largest of the  Code 0          Code 63
                               four judged     (not judged)    (not judged)
 ==========  ====  ==========  ==============  ==============  ==============
-tt          28    -0.056 %    -0.079 %        +0.371 %        +0.423 %
-ss_cold     55    +0.013 %    -0.020 %        +1.280 %        +0.027 %
-ff_hot      4     +0.011 %    +0.035 %        0 (fit point)   +1.727 %
+tt          28    -0.020 %    -0.053 %        +0.330 %        +0.498 %
+ss_cold     55    +0.010 %    +0.023 %        +1.206 %        +0.062 %
+ff_hot      4     -0.002 %    +0.032 %        0 (fit point)   +1.805 %
 ==========  ====  ==========  ==============  ==============  ==============
 
 The trim curve above measures nine codes from 0 to 63 at each corner (X, ``make trim_curve``),
 and the model holds 2 % over the whole code range at all three corners. The largest error is
-+1.73 % at ff_hot, code 63, where the fit through codes 0 and 8 is furthest from its points.
++1.81 % at ff_hot, code 63, where the fit through codes 0 and 8 is furthest from its points.
 Away from the chosen code the model runs long, because the trip voltage rises with the logarithm
 of the leg current and T0 + K / r has no term for it.
 

@@ -332,8 +332,8 @@ Extraction of a netlist not yet written
    the macro name it through ``[vars] pex``, and ``make extract`` empties it with ``-D pex=``.
 
 Resistor strips slowed every transient
-   With ft_iref drawn, the macro's netlist held 45 res_xhigh_po bodies (the 40 strips of the
-   reference resistor, the two of the gate resistor and the dummies) where the schematic has
+   With ft_iref drawn, the macro's netlist held 44 res_xhigh_po bodies (the 40 strips of the
+   reference resistor, the two of the gate resistor and the two dummies) where the schematic has
    eleven, and the kit's behavioural body is slow to simulate. osc at tt took 31.8 s against
    17.3 s with the strips joined (``signoff sim signoff/foyertimer.toml osc --corner tt``), and
    the whole sign-off of foyertimer.toml took 27 minutes on five cores. The project's netlist now

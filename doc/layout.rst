@@ -4,7 +4,9 @@ foyertimer layout
 The foyertimer macro is drawn from the kit's layers with klayout.db. Each leaf cell has its own
 script (``layout/ft_iref.py``, ``layout/ft_trim.py``, ``layout/ft_ring.py``,
 ``layout/ft_schmitt.py``), and ``layout/foyertimer.py`` places the four leaves and draws the
-top-level routes, the supplies and the pins. ``make layout`` writes every GDS to ``build/gds``,
+top-level routes, the supplies and the pins. ``layout/drawing.py`` holds the kit's layer numbers
+and the primitives every script shares (rectangles, cut arrays, vias, contact columns, taps, MIM
+plates and labels). ``make layout`` writes every GDS to ``build/gds``,
 ``make extract`` the extracted netlists and ``make lef`` the macro's abstract. The macro is 186.2
 by 231.7 um, which is 43,143 um2 against the 45,000 um2 bound of the row macro_area.
 
@@ -378,16 +380,16 @@ Results
 The own row of ``signoff/ft_ring.toml`` runs ft_ring alone from 9.8 nA (the trim's output at
 code 28) with 100 GOhm in parallel, with q0 into ft_schmitt and its clock into a
 sky130_fd_sc_hd__inv_1, and prints the frequency over two periods after an .ic start. The
-extracted figures are from ``signoff run signoff/ft_ring.toml`` in a clean-clone run of
-``.ci/run``, the schematic ones from ``signoff sim signoff/ft_ring.toml ring_period --schematic``,
-both with the re-centred capacitors:
+extracted figures are from ``signoff run signoff/ft_ring.toml`` in the clean-clone run of
+``.ci/run`` at commit fda05fa, the schematic ones from ``signoff sim signoff/ft_ring.toml
+ring_period --schematic``, both with the capacitors re-centred on the macro:
 
 =========  ===========  ==========  ==========  ====================
 Corner     Schematic    Extracted   Change      Bounds (kHz)
 =========  ===========  ==========  ==========  ====================
-tt         8.224 kHz    8.025 kHz   -2.4 %      6.2 to 10.8
-ss_cold    6.802 kHz    6.655 kHz   -2.2 %      6.2 to 10.8
-ff_hot     10.516 kHz   10.232 kHz  -2.7 %      6.2 to 10.8
+tt         8.275 kHz    8.075 kHz   -2.4 %      6.2 to 10.8
+ss_cold    6.845 kHz    6.697 kHz   -2.2 %      6.2 to 10.8
+ff_hot     10.578 kHz   10.291 kHz  -2.7 %      6.2 to 10.8
 =========  ===========  ==========  ==========  ====================
 
 The bounds are the first cut's schematic extremes (6.61 and 10.24 kHz) widened by 5 % on each
@@ -457,12 +459,19 @@ net names. ``make extract`` writes it to ``build/extracted`` for every cell. For
 and the macro, ``scripts/pex_netlist.py`` then writes the project's netlist to ``build/pex``, and
 their configurations simulate that one. ft_ring and ft_schmitt are simulated from Magic's own.
 
-The script makes two changes and no others:
+The script makes three changes and no others:
 
 - Identical parallel MOSFETs become one instance with m=N mult=N. They must have the same model,
   W, L, gate and bulk, and the same two channel nets in either order. The junction areas and
   perimeters are averaged, because m multiplies them back to the units' sum. A unit array then
   simulates as fast as its schematic, and mult=N keeps the mismatch of N units.
+- res_xhigh_po strips joined in series by a metal jumper that reaches nothing else become one body
+  of their summed length, up to 500 um. The 40 strips of the reference resistor come back as its
+  ten 434.5 um segments between va, r1 to r9 and vss, and the gate resistor's two 50 um strips as
+  one 100 um body. The limit keeps each body short, because a single 4 mm body of the kit's
+  resistor can converge to a false operating point. Each jumper's wiring capacitance is split
+  half to each end of its body. The 44 strips had made every transient of the macro about 1.5 times
+  slower than the eleven bodies of the schematic.
 - Every res_xhigh_po length is multiplied by ``{xhigh_tc}``. The kit's behavioural body carries
   the resistor's temperature and sheet coefficient in a form that ngspice drops, and the corners
   restore it through xhigh_tc (0.99507 at tt, 1.06719 at ss_cold, 0.90107 at ff_hot). The
@@ -470,9 +479,12 @@ The script makes two changes and no others:
   against the schematic reads no corner. Every simulation sets the corner's value after it, and
   the later .param wins. ft_trim has no resistor and its netlist carries neither.
 
-Resistors, MIMs and the wiring capacitors are left as Magic wrote them, apart from the resistor
-length. The MOSFET instance lines, counted with ``grep -cE 'sky130_fd_pr__(nfet|pfet)'`` on each
-file:
+MIMs and the wiring capacitors away from the jumpers are left as Magic wrote them.
+``tests/test_pex_netlist.py`` checks that the project's netlist differs from Magic's only in
+these ways: the same MOSFETs counted unit by unit, the same total resistor length with every
+body between nets of Magic's netlist, the same other lines, and at least 99 % of the wiring
+capacitance (a jumper's capacitance to its own body's ends is the part dropped). The MOSFET
+instance lines, counted with ``grep -cE 'sky130_fd_pr__(nfet|pfet)'`` on each file:
 
 ============  ===============================  ==========================
 Cell          Magic's (``build/extracted``)    Project's (``build/pex``)
@@ -486,8 +498,9 @@ In ft_trim, Magic's 1,476 are the 1,165 devices of the 233 units (one L 20 devic
 fingers each), the 6 switches and 305 dummies. The project's 25 are the bottom and top devices of
 the eight groups, the switches and three lines of dummies. In ft_iref, the A, B and F halves,
 xmn1's fingers and xmsl's fingers merge. The macro's 100 are ft_iref's 30, ft_trim's 25, 33 from
-ft_ring's 52 and ft_schmitt's 12. Each file keeps its 44 resistors (ft_iref and the macro), its
-MIMs (2 and 8) and its capacitor lines (216, 260 and 617).
+ft_ring's 52 and ft_schmitt's 12. The 44 resistor strips of ft_iref and of the macro become 13
+bodies (the ten segments, the gate resistor and the two dummy strips, which stand alone), and the
+MIMs (2 and 8) are kept.
 
 LEF abstract
 ------------

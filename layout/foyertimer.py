@@ -3,12 +3,8 @@ import sys
 
 import klayout.db as db
 
-LAYERS = {
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "boundary": (235, 4),
-}
-PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+from drawing import PIN, dbu, label, layout, rect, start, via1, via2, write
+
 LEAVES = ("ft_ring", "ft_schmitt", "ft_iref", "ft_trim")
 
 # FLOOR PLAN
@@ -39,22 +35,7 @@ RING_VSS_RAIL_Y = 0.4
 RING_VDD_RAIL_Y = 78.2      # top n-tap rail
 RING_VDD_TAP_Y = 33.8       # lower n-tap rail, joined to the left vdd column
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("foyertimer")
-
-
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(layer, x0, y0, x1, y1):
-    box = db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
+top = start("foyertimer")
 
 
 def pin(net, layer, x0, y0, x1, y1):
@@ -62,30 +43,6 @@ def pin(net, layer, x0, y0, x1, y1):
     rect(layer, x0, y0, x1, y1)
     top.shapes(purpose).insert(db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1))))
     top.shapes(purpose).insert(db.Text(net, db.Trans(db.Vector(dbu((x0 + x1) / 2), dbu((y0 + y1) / 2)))))
-
-
-def label(net, layer, x, y):
-    top.shapes(layout.layer(LAYERS[layer][0], 5)).insert(db.Text(net, db.Trans(db.Vector(dbu(x), dbu(y)))))
-
-
-def via1(x, y):
-    square("via", x, y, 0.075)
-    square("met1", x, y, 0.16)
-    square("met2", x, y, 0.16)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.1)
-    square("met2", x, y, 0.185)
-    square("met3", x, y, 0.25)
-
-
-def via_column(kind, x, y0, y1):
-    """Cuts every 1 um along a strap, for the supply joints."""
-    count = max(1, int((y1 - y0) / 1.0))
-    for index in range(count):
-        y = y0 + (y1 - y0) * (index + 0.5) / count
-        (via1 if kind == 1 else via2)(x, y)
 
 
 # LEAF CELLS
@@ -174,12 +131,10 @@ def offset(points, distance):
 
 
 def shielded(layer, points):
-    """Draws the route and returns its two shields as polylines."""
+    """Draws the route and its two shields."""
     path(layer, points)
-    shields = [offset(points, side * SHIELD_OFFSET) for side in (1, -1)]
-    for shield in shields:
-        path(layer, shield)
-    return shields
+    for side in (1, -1):
+        path(layer, offset(points, side * SHIELD_OFFSET))
 
 
 def build(folder):
@@ -232,7 +187,7 @@ def build(folder):
         points = [points[0], points[-1]]
     path("met2", [(x_from, y_from), (iref.right, y_from)])
     path("met2", [(trim.x, y_to), (x_to, y_to)])
-    shields = shielded("met2", points)
+    shielded("met2", points)
     label("iref", "met2", middle, y_from)
     vss_rail_y = iref.y + RAIL_WIDTH / 2
     for strap, y_shield in ((middle - CHANNEL / 2 + 1.0, y_from), (middle + CHANNEL / 2 - 1.0, y_to)):
@@ -280,8 +235,8 @@ def build(folder):
     joints = ((ring.right, ring_vss, spine_vss),
               (trim.right, vss_rail_y, spine_vss),
               (trim.right, trim_vdd_y, spine_vdd))
-    for start, y, spine in joints:
-        rect("met1", start - 0.5, y - RAIL_WIDTH / 2, spine + SPINE_WIDTH, y + RAIL_WIDTH / 2)
+    for edge, y, spine in joints:
+        rect("met1", edge - 0.5, y - RAIL_WIDTH / 2, spine + SPINE_WIDTH, y + RAIL_WIDTH / 2)
         for x in (spine + 0.5, spine + 1.5):
             via1(x, y)
 
@@ -308,4 +263,4 @@ if __name__ == "__main__":
     target = sys.argv[2] if len(sys.argv) > 2 else os.path.join(folder, "foyertimer.gds")
     build(folder)
     os.makedirs(os.path.dirname(target), exist_ok=True)
-    layout.write(target)
+    write(target)

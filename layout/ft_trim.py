@@ -1,86 +1,15 @@
 import os
 import sys
 
-import klayout.db as db
+from drawing import contact_column, cuts, label, rect, square, start, via1, via2, write
 
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-}
-PIN = {"met1": (68, 16), "met2": (69, 16)}
-TEXT = {"met1": (68, 5), "met2": (69, 5)}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("ft_trim")
-
-
-def dbu(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(layer, x0, y0, x1, y1):
-    box = db.Box(dbu(min(x0, x1)), dbu(min(y0, y1)), dbu(max(x0, x1)), dbu(max(y0, y1)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def cuts(layer, x0, y0, x1, y1, size, pitch):
-    """Square cuts centred in the box where cuts may sit."""
-    size_d, pitch_d = dbu(size), dbu(pitch)
-    origin = []
-    for low, high in ((dbu(x0), dbu(x1)), (dbu(y0), dbu(y1))):
-        count = max(1, (high - low - size_d) // pitch_d + 1)
-        slack = high - low - size_d - (count - 1) * pitch_d
-        origin.append([low + slack // 10 * 5 + i * pitch_d for i in range(count)])
-    shapes = top.shapes(layout.layer(*LAYERS[layer]))
-    for x in origin[0]:
-        for y in origin[1]:
-            shapes.insert(db.Box(x, y, x + size_d, y + size_d))
-
-
-def square(layer, x, y, half):
-    rect(layer, x - half, y - half, x + half, y + half)
-
-
-def label(net, layer, x, y, port=False):
-    purpose = PIN[layer] if port else TEXT[layer]
-    shapes = top.shapes(layout.layer(*purpose))
-    shapes.insert(db.Text(net, db.Trans(db.Vector(dbu(x), dbu(y)))))
-    if port:
-        square_pin = db.Box(dbu(x - 0.1), dbu(y - 0.1), dbu(x + 0.1), dbu(y + 0.1))
-        shapes.insert(square_pin)
-
-
-# VIAS, each with landing pads on both metals
-
-def via1(x, y):
-    square("via", x, y, 0.075)
-    square("met1", x, y, 0.16)
-    square("met2", x, y, 0.16)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.1)
-    square("met2", x, y, 0.185)
-    square("met3", x, y, 0.25)
+start("ft_trim")
 
 
 def tap_to_met1(x, y):
     """Mcon and a met1 pad on li."""
     square("mcon", x, y, 0.085)
     square("met1", x, y, 0.16)
-
-
-def contact_column(centre, y0, y1):
-    count = max(1, int((y1 - y0 - 0.12 - 0.17) / 0.4 + 1e-6) + 1)
-    span = (count - 1) * 0.4 + 0.17
-    start = y0 + (y1 - y0 - span) / 2
-    start = round(start * 200) / 200
-    cuts("licon", centre - 0.085, start, centre + 0.085, start + span, 0.17, 0.4)
-    cuts("mcon", centre - 0.085, start, centre + 0.085, start + span, 0.17, 0.4)
-    rect("li", centre - 0.115, start - 0.08, centre + 0.115, start + span + 0.08)
-    rect("met1", centre - 0.145, start - 0.06, centre + 0.145, start + span + 0.06)
 
 
 # UNITS AND GROUPS
@@ -478,4 +407,4 @@ if __name__ == "__main__":
     build()
     target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ft_trim.gds"
     os.makedirs(os.path.dirname(target), exist_ok=True)
-    layout.write(target)
+    write(target)

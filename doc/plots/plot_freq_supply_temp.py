@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Reads one char.json per corner (char's transistor periods on the extracted ft_ring at the
+# Reads one char.json per corner (char's transistor periods on the extracted macro at the
 # chosen code, 1.62 to 1.98 V and 0 to 70 C) and draws frequency after trim against supply.
 import argparse
 import os
@@ -27,7 +27,7 @@ def draw(spreads, codes, output):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("Frequency after trim (kHz)")
     axes[0].legend()
-    figure.suptitle("Frequency after trim, extracted ft_ring, process and passives of each corner")
+    figure.suptitle("Frequency after trim, extracted macro, process and passives of each corner")
     figure.tight_layout()
     figure.savefig(output)
 

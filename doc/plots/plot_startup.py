@@ -39,7 +39,7 @@ def draw(table, start_ms, settle_ms, corner, output):
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
     top.plot(time_ms, table[CLOCK], linewidth=0.6)
     top.set_ylabel("clk (V)")
-    top.set_title(f"Start-up from a 100 us supply ramp at {corner}, extracted ft_ring")
+    top.set_title(f"Start-up from a 100 us supply ramp at {corner}, extracted macro")
     bottom.plot(time_ms, table[BIAS], color="tab:orange", linewidth=1)
     bottom.set_ylabel("iref, ft_trim input gate (V)")
     bottom.set_xlabel("Time from the start of the ramp (ms)")

@@ -123,7 +123,7 @@ def draw(curve, records, output):
         largest_pct = max(largest_pct, 1.1 * max(abs(error) for error in errors.values()))
     top.axhline(125.0, color="grey", linewidth=0.8, linestyle=":")
     top.set_ylabel("Period (us)")
-    top.set_title("1.8 V, 27 C, process and passives of each corner: extracted ft_ring (dots), "
+    top.set_title("1.8 V, 27 C, process and passives of each corner: extracted macro (dots), "
                   "model (lines), chosen code (x)")
     top.title.set_fontsize(10)
     top.legend(fontsize=7, ncol=3)

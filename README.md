@@ -55,7 +55,91 @@ The wake counter's ports and its handshake, and the model's, are in the datashee
 
 ## Results
 
-RESULTS
+The figures below come from `.ci/run` on a clean clone of commit fda05fa on 2026-12-25, which
+took 15.1 minutes on 8 cores and runs `signoff run` on each configuration. Every transistor row
+runs on the macro's flat C-only extraction (X), in the project's netlist of
+`scripts/pex_netlist.py`. The reference start and loop rows run ft_iref with ft_trim as its load,
+each from its own extraction. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and
+cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). The char bench runs each process corner
+at 1.8 V and 27 C and sweeps 1.62 to 1.98 V and 0 to 70 C itself. The trim codes chosen by the fit
+are 28 at tt, 55 at ss_cold and 4 at ff_hot.
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Frequency before trim, code 28 | 7.6 to 8.4 kHz | 8.019 kHz | 8.019 kHz | tt |
+| Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.107 ns | 0.143 ns | ss_cold |
+| Frequency sigma before trim, 30 mismatch samples | at most 5 % | 0.60 % | 0.60 % | tt |
+| Frequency after trim, model's fit and code | 7.88 to 8.12 kHz | 8.015 kHz | 7.984 kHz | ss_cold |
+| Supply sensitivity after trim | at most 3 %/V | 0.77 %/V | 1.07 %/V | ss_cold |
+| Deviation after trim over 0 to 70 C and supply | at most 8 % | 3.30 % | 3.84 % | ff_hot |
+| Trim reach below 8 kHz at code 0 | at least 0 % | 26.1 % | 4.99 % | ff_hot |
+| Trim reach above 8 kHz at code 63 | at least 0 % | 32.0 % | 5.60 % | ss_cold |
+| Trim coverage of corners plus three sigma (goal) | at least 0 | | 3.21 | all |
+| Model period against transistors at the trim point | at most 0.3 % | 0.020 % | 0.020 % | tt |
+| Model period against transistors, 1.62 or 1.98 V with 0 or 70 C | at most 2 % | 0.053 % | 0.053 % | tt |
+| Total supply power | at most 500 nW (stretch 250) | 247.1 nW | 247.1 nW | tt |
+| Blocks' power, each from its own extraction, against the macro's (own row) | at most 1 % | 0.13 % | 0.13 % | tt |
+| Start-up from a 100 us supply ramp | at most 2 ms | 0.715 ms | 0.798 ms | ss_cold |
+| Time until every period is within 0.1 % (own row) | at most 2 ms | 0.964 ms | 0.964 ms | tt |
+| Settled period over a one-stage-on start (own row) | 0.95 to 1.05 | 1.000 | 1.000 | all |
+| Reference start from zero current, to 95 % | at most 500 us | 285 us | 330 us | ff_hot |
+| Reference loop phase margin | at least 45 deg | 73.8 deg | 73.8 deg | ss_cold |
+| Thyristor PMOS leakage into n, 70 C, 1.98 V (own row) | at most 0.5 % of Ileg | 2.1e-5 % | 4.1e-5 % | ff_hot |
+| Period jitter, rms, estimate from .noise (stretch) | at most 0.1 % | 0.057 % | 0.057 % | tt |
+| Counter bench failures around the model | 0 | 0 | | |
+| Counter bench checks made | at least 100 | 869488 | | |
+| Counter outputs unknown after reset | 0 | 0 | | |
+| Counter setup slack, 5 % derate | at least 0 ns | | 8.419 ns | slow |
+| Counter hold slack, 5 % derate | at least 0 ns | | 0.179 ns | fast |
+| Counter derate applied by the flow | at least 5 % | | 5.000 % | both |
+| Counter router violations | 0 | | 0 | |
+
+The model rows compare the timed model in Icarus with char's transistor periods at each corner,
+and the counter rows come from the counter's bench in Icarus around the model and from the stock
+OpenROAD flow's routed layout (slow: ss, 1.60 V, -40 C; fast: ff, 1.95 V, -40 C). The power of
+each block is in the datasheet: 54.1 nW in ft_iref, 188.3 nW in ft_ring, 5.0 nW in ft_schmitt and
+0.003 nW in ft_trim, which only sinks current. The leakage share is below the simulator's current
+resolution, so only its pass is meaningful.
+
+The macro's own configuration and the blocks' own rows, all on their extractions:
+
+| Configuration | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| foyertimer_macro | Area of the bounding box | at most 45,000 um2 | 43,143 um2 | | |
+| foyertimer_macro | Macro alone at code 28, untrimmed | 6.0 to 10.3 kHz | 8.019 | 6.356 | 9.833 |
+| ft_iref | Reference current into ft_trim at code 28 | 9.0 to 10.5 nA | 9.886 | 9.420 | 9.448 |
+| ft_trim | Mirror ratio at code 0 | 0.665 to 0.74 | 0.7031 | 0.7025 | 0.7043 |
+| ft_trim | Mirror ratio at code 63 | 1.265 to 1.405 | 1.3369 | 1.3357 | 1.3380 |
+| ft_ring | ft_ring alone at 9.8 nA | 6.2 to 10.8 kHz | 8.075 | 6.697 | 10.291 |
+| ft_schmitt | Rising threshold | 1.08 to 1.33 V | 1.230 | 1.148 | 1.293 |
+| ft_schmitt | Falling threshold | 0.22 to 0.54 V | 0.379 | 0.269 | 0.476 |
+| ft_schmitt | Hysteresis | 0.69 to 0.97 V | 0.851 | 0.879 | 0.817 |
+
+Each block's configuration has zero DRC errors in KLayout and Magic and an LVS match in netgen, and
+foyertimer_macro.toml adds the flat LVS of the whole macro and its LEF. The planted faults are all
+caught: a trim base leg of 60 units, drawn and written alike, once against freq_typ and once
+against trim_freq through the model's code, and in ft_trim's own row; a start-up pull-down gated
+from the wrong node, drawn and written alike (iref_start); an irq cleared on the level of irq_clr
+rather than its rise (counter_bench); a via left out of leg 1's cascode gate (ft_ring's LVS); and
+the macro's trim0 and trim1 pins crossed (the macro's LVS).
+
+`signoff/crossings.toml` keeps the crossings that needed a row, all on the macro's extraction:
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| Trim reach below 8 kHz at code 0 | at least 0 % | 2.07 % | ss, res and cap low, 1.8 V, 27 C |
+| Trim reach above 8 kHz at code 63 | at least 0 % | 2.00 % | ff, res and cap high, 1.8 V, 27 C |
+| Frequency sigma, 30 samples | at most 5 % | 0.60 % | tt |
+| Coverage of both crossings plus three sigma (goal) | at least 0 | 0.22 | |
+| Reference start from zero current | at most 500 us | 426 us | ff, res and cap high, 1.98 V, 70 C |
+| Deviation after trim | at most 8 % | 6.38 % | sf, 1.8 V, 27 C, swept |
+
+The other crossings were run once outside CI by `make crossings` before the macro was drawn,
+with ft_ring extracted and the other blocks as schematics, and the note on the crossings records
+each figure. They have not been rerun on the macro.
+
+Nothing is pending, and every row of the specification is met on the extracted macro. Both
+stretch rows are met, power by 2.9 nW.
 
 ## Use
 
@@ -63,6 +147,8 @@ Two commands do everything on a fresh machine:
 
     make typical      # the macro at the typical corner: prints freq_khz, edge_ns and total_nw
     bash .ci/run      # installs what it needs, builds, runs the tests and the whole sign-off
+
+`.ci/run` took about 15 minutes on 8 cores.
 
 `make test` runs the project's own tests alone (pytest; it reads the extractions, so `make layout
 extract lef` comes first), and `make signoff` the sign-off alone. `make layout_png` draws the
@@ -103,8 +189,9 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
 
     spice/      one block a file, foyertimer.spice (connectivity only) and the nominal
                 xhigh_tc that LVS reads
-    layout/     one klayout.db script a block, foyertimer.py (the macro), lef.sh (its LEF
-                abstract) and picture.py (the pictures)
+    layout/     one klayout.db script a block, drawing.py (the kit's layers and the drawing
+                primitives they share), foyertimer.py (the macro), lef.sh (its LEF abstract) and
+                picture.py (the pictures)
     benches/    plain ngspice decks: osc, power (total and by block), startup, iref_start,
                 iref_loop, jitter, reach (codes 0 and 63) and each block's own row (iref_current,
                 trim_ratio, ring_period, schmitt_thresholds); crossings_all.toml and
