@@ -248,7 +248,8 @@ def convert(text):
     for item in items:
         if isinstance(item, str):
             if item.strip().lower().startswith(".ends"):
-                order.append(("capacitors", None))
+                order.append(("capacitors", capacitors))
+                capacitors = OrderedDict()
             order.append(("line", item))
         elif isinstance(item, Capacitor):
             for key, value in spread(item, moved).items():
@@ -279,7 +280,7 @@ def convert(text):
             out.append(entry)
         elif kind == "capacitors":
             named = Counter()
-            for (a, b), (name, value) in capacitors.items():
+            for (a, b), (name, value) in entry.items():
                 named[name] += 1
                 unique = name if named[name] == 1 else f"{name}_{named[name]}"
                 out.append(f"{unique} {a} {b} {format_number(value)}")

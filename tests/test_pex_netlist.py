@@ -181,3 +181,11 @@ def test_macro_simulates_no_more_instances_than_its_schematic():
     # The schematic writes 84 MOSFET instances in all, some with m; the extraction adds dummies and
     # splits fingers, which merging puts back. 472 unmerged units would run about five times slower.
     assert len(mosfets) <= 140, f"{len(mosfets)} MOSFET instances in the macro's netlist"
+
+
+def test_each_subcircuit_keeps_its_own_capacitors():
+    text = CASE.read_text() + ".subckt other a b\nCw9 a b 3e-15\n.ends other\n"
+    lines = pex_netlist.convert(text).splitlines()
+    first_end = lines.index(".ends cell")
+    assert "Cw9 a b 3e-15" in lines[first_end:] and "Cw0 iin vss 1.5e-15" in lines[:first_end]
+    assert sum(line.startswith("Cw0 ") for line in lines) == 1
