@@ -58,9 +58,9 @@ layout_png: layout
 	$(PYTHON) layout/picture.py build/gds/ft_ring.gds doc/ft_ring_layout.png
 	$(PYTHON) layout/picture.py build/gds/foyertimer.gds doc/foyertimer_layout.png 640
 
-SIGNOFF_CONFIGS := foyertimer ft_ring ft_iref ft_trim ft_schmitt foyertimer_macro crossings
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: layout extract lef
-	for config in $(SIGNOFF_CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # Short benches at the crossings, outside CI; doc/crossings.rst records the results. Each bench
 # leaves its figures in build/crossings/BENCH/spec/values.csv.

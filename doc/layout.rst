@@ -5,9 +5,9 @@ The foyertimer macro is drawn from the kit's layers with klayout.db. Each leaf c
 script (``layout/ft_iref.py``, ``layout/ft_trim.py``, ``layout/ft_ring.py``,
 ``layout/ft_schmitt.py``), and ``layout/foyertimer.py`` places the four leaves and draws the
 top-level routes, the supplies and the pins. ``layout/drawing.py`` holds the kit's layer numbers
-and the primitives every script shares (rectangles, cut arrays, vias, contact columns, taps, MIM
-plates and labels). ``make layout`` writes every GDS to ``build/gds``,
-``make extract`` the extracted netlists and ``make lef`` the macro's abstract. The macro is 186.2
+and the primitives every script shares (rectangles, cut arrays, vias, contact columns, transistor
+strips, taps, MIM plates and labels). ``make layout`` writes every GDS to ``build/gds``, ``make
+extract`` the extracted netlists and ``make lef`` the macro's abstract. The macro is 186.2
 by 231.7 um, which is 43,143 um2 against the 45,000 um2 bound of the row macro_area.
 
 .. image:: foyertimer_layout.png

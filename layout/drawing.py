@@ -109,6 +109,48 @@ def stub(x, y_from, track_y):
     via1(x, track_y)
 
 
+# TRANSISTOR STRIPS
+# A strip is one diffusion with its gates across it, written left to right as
+# source/drain nets and (gate net, L) pairs. Gate pads sit on one side, 0.2 um
+# off the diffusion so that no widened poly touches it.
+
+def strip(x, y, width, parts, kind, head_side, sd=0.45, heads=None, bar=False):
+    implant = "psdm" if kind == "p" else "nsdm"
+    length = sum(sd if isinstance(part, str) else part[1] for part in parts)
+    rect("diff", x, y, x + length, y + width)
+    rect(implant, x - 0.125, y - 0.125, x + length + 0.125, y + width + 0.125)
+
+    edge = y + width if head_side > 0 else y
+    pad_near = edge + 0.2 * head_side
+    pad_far = edge + 0.63 * head_side
+    contact_y = edge + 0.415 * head_side
+    far_end = y - 0.2 if head_side > 0 else y + width + 0.2
+
+    columns, gates = [], []
+    cursor = x
+    for part in parts:
+        if isinstance(part, str):
+            centre = cursor + sd / 2
+            columns.append(centre)
+            contact_column(centre, y, y + width)
+            cursor += sd
+        else:
+            gates.append((cursor, cursor + part[1]))
+            rect("poly", cursor, far_end, cursor + part[1], pad_far)
+            cursor += part[1]
+
+    if bar:
+        rect("poly", gates[0][0] - 0.085, pad_near, gates[-1][1] + 0.085, pad_far)
+        poly_contact(columns[len(columns) // 2], contact_y)
+    else:
+        for index, (low, high) in enumerate(gates):
+            centre = (heads or {}).get(index, (low + high) / 2)
+            if high - low < 0.47:
+                rect("poly", centre - 0.235, pad_near, centre + 0.235, pad_far)
+            poly_contact(centre, contact_y)
+    return columns, gates, contact_y
+
+
 # TAPS
 
 def tap_rail(x0, x1, y, kind, rail=True):

@@ -1,47 +1,17 @@
 import os
 import sys
 
-from drawing import contact_column, cuts, label, mim, mim_contact, plate_to_vss, poly_contact, rect, square, start, stub, tap_rail, via1, via2, wire1, write
+from drawing import cuts, label, mim, mim_contact, plate_to_vss, poly_contact, rect, square, start, strip, stub, tap_rail, via1, via2, wire1, write
 
 start("ft_iref")
 
 
 # NMOS STRIPS
-# A strip is one diffusion with its gates across it, written left to right as
-# source/drain nets and (gate net, L) pairs. Gate pads sit on one side, 0.2 um
-# off the diffusion so that no widened poly touches it.
 
-def strip(x, y, width, parts, head_side, sd=0.45, bar=False):
-    length = sum(sd if isinstance(part, str) else part[1] for part in parts)
-    rect("diff", x, y, x + length, y + width)
-    rect("nsdm", x - 0.125, y - 0.125, x + length + 0.125, y + width + 0.125)
-
-    edge = y + width if head_side > 0 else y
-    pad_near = edge + 0.2 * head_side
-    pad_far = edge + 0.63 * head_side
-    contact_y = edge + 0.415 * head_side
-    far_end = y - 0.2 if head_side > 0 else y + width + 0.2
-
-    columns, heads = [], []
-    cursor = x
-    for part in parts:
-        if isinstance(part, str):
-            centre = cursor + sd / 2
-            columns.append(centre)
-            contact_column(centre, y, y + width)
-            cursor += sd
-        else:
-            heads.append(cursor + part[1] / 2)
-            rect("poly", cursor, far_end, cursor + part[1], pad_far)
-            cursor += part[1]
-
-    if bar:
-        rect("poly", x + sd - 0.085, pad_near, x + length - sd + 0.085, pad_far)
-        poly_contact(columns[len(columns) // 2], contact_y)
-    else:
-        for centre in heads:
-            poly_contact(centre, contact_y)
-    return columns, heads, contact_y
+def nmos_strip(x, y, width, parts, head_side, bar=False):
+    """An NMOS strip, with the centres of its gates for the stubs above them."""
+    columns, gates, contact_y = strip(x, y, width, parts, "n", head_side, bar=bar)
+    return columns, [(low + high) / 2 for low, high in gates], contact_y
 
 
 # PMOS COLUMNS
@@ -217,7 +187,7 @@ def nmos_row():
     head = NMOS_TOP + 0.415
 
     # xmn1, three fingers, drains between
-    cols, heads, _ = strip(40.5, NMOS_TOP - 10.0, 10.0,
+    cols, heads, _ = nmos_strip(40.5, NMOS_TOP - 10.0, 10.0,
                            ["vss", ("va", 2.0), "nb", ("va", 2.0), "vss", ("va", 2.0), "nb"], +1)
     for x in heads:
         stub(x, head, track["va"])
@@ -227,7 +197,7 @@ def nmos_row():
         wire1(x, VSS_RAIL + 0.4, NMOS_TOP - 0.1)
 
     # xmn2, the follower
-    cols, heads, _ = strip(49.3, NMOS_TOP - 4.0, 4.0, ["pd", ("ng", 2.0), "va"], +1)
+    cols, heads, _ = nmos_strip(49.3, NMOS_TOP - 4.0, 4.0, ["pd", ("ng", 2.0), "va"], +1)
     stub(cols[0], NMOS_TOP - 0.5, track["pd"])
     stub(heads[0], head, track["ng"])
     stub(cols[1], NMOS_TOP - 0.5, track["va"])
@@ -237,7 +207,7 @@ def nmos_row():
     for finger in range(10):
         nets += ["s" if finger % 2 == 0 else "vss", ("vss", 1.0)]
     nets.append("s")
-    cols, _, _ = strip(53.2, NMOS_TOP - 10.0, 10.0, nets, -1, bar=True)
+    cols, _, _ = nmos_strip(53.2, NMOS_TOP - 10.0, 10.0, nets, -1, bar=True)
     for index, x in enumerate(cols):
         if index % 2 == 0:
             stub(x, NMOS_TOP - 0.5, track["s"])
@@ -245,13 +215,13 @@ def nmos_row():
             wire1(x, VSS_RAIL + 0.4, NMOS_TOP - 0.1)
 
     # xms, the start-up pull-down on pd
-    cols, heads, _ = strip(69.2, NMOS_TOP - 1.0, 1.0, ["pd", ("sb", 10.0), "vss"], +1)
+    cols, heads, _ = nmos_strip(69.2, NMOS_TOP - 1.0, 1.0, ["pd", ("sb", 10.0), "vss"], +1)
     stub(cols[0], NMOS_TOP - 0.5, track["pd"])
     stub(heads[0], head, track["sb"])
     wire1(cols[1], VSS_RAIL + 0.4, NMOS_TOP - 0.1)
 
     # xmin, the inverter's pull-down
-    cols, heads, _ = strip(81.1, NMOS_TOP - 1.0, 1.0, ["sb", ("s", 4.0), "vss"], +1)
+    cols, heads, _ = nmos_strip(81.1, NMOS_TOP - 1.0, 1.0, ["sb", ("s", 4.0), "vss"], +1)
     stub(cols[0], NMOS_TOP - 0.5, track["sb"])
     stub(heads[0], head, track["s"])
     wire1(cols[1], VSS_RAIL + 0.4, NMOS_TOP - 0.1)
