@@ -6,7 +6,7 @@ FIT_SOURCES := model/ft_trim_fit.sv model/ft_trim_fit_run.sv
 MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_run.sv
 COUNTER_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv rtl/ft_wake_counter.sv tb/ft_wake_counter_tb.sv
 
-.PHONY: all build typical counter_tb test signoff layout extract lef layout_png crossings flow trim_curve plots clean
+.PHONY: all build typical counter_tb search_cosim code_step test signoff layout extract lef layout_png crossings flow trim_curve plots clean
 
 all: build test
 
@@ -25,6 +25,14 @@ typical: layout extract
 counter_tb:
 	mkdir -p build/counter_tb
 	SIGNOFF_DIR=build/counter_tb $(PYTHON) scripts/counter_tb.py
+
+# The trim search on the macro at the typical corner, in ngspice with the logic in Icarus, and the
+# periods after the largest code step that size its settling.
+search_cosim: layout extract
+	signoff sim $(CONFIG) search_cosim --corner tt --out build/search_cosim
+
+code_step: layout extract
+	signoff sim $(CONFIG) code_step --corner tt,ss_cold,ff_hot --out build/code_step
 
 test:
 	$(PYTHON) -m pytest -q tests
