@@ -6,7 +6,7 @@ FIT_SOURCES := model/ft_trim_fit.sv model/ft_trim_fit_run.sv
 MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_run.sv
 COUNTER_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv rtl/ft_wake_counter.sv tb/ft_wake_counter_tb.sv
 
-.PHONY: all build typical counter_tb test signoff layout extract lef layout_png crossings flow trim_curve plots clean
+.PHONY: all build typical counter_tb test signoff layout extract lef layout_png crossings flow search_flow trim_curve plots clean
 
 all: build test
 
@@ -76,6 +76,10 @@ crossings: layout extract
 # The wake counter through the stock OpenROAD flow, timed at the slow and fast corners.
 flow:
 	bash flow/run.sh build/flow
+
+# The trim search through the same flow, with ref_clk at 32 MHz.
+search_flow:
+	bash flow/run.sh build/search_flow ft_trim_search
 
 # Transistor periods at nine trim codes, 1.8 V and 27 C, at three corners, outside CI. One corner
 # at a time with CHAR_JOBS=2 keeps it to two simulations. The copy in doc/data is committed and

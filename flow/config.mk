@@ -1,12 +1,19 @@
-export DESIGN_NAME = ft_wake_counter
-export DESIGN_NICKNAME = ft_wake_counter
+# The counter stays the default, so that its bench and make flow are unchanged.
+FLOW_DESIGN ?= ft_wake_counter
+FLOW_DESIGNS := ft_wake_counter ft_trim_search
+ifeq ($(filter $(FLOW_DESIGN),$(FLOW_DESIGNS)),)
+$(error unknown design '$(FLOW_DESIGN)', expected one of: $(FLOW_DESIGNS))
+endif
+
+export DESIGN_NAME = $(FLOW_DESIGN)
+export DESIGN_NICKNAME = $(FLOW_DESIGN)
 export PLATFORM = sky130hd
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/ft_wake_counter.sv
-export SDC_FILE = $(FLOW_DIR)/ft_wake_counter.sdc
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/$(FLOW_DESIGN).sv
+export SDC_FILE = $(FLOW_DIR)/$(FLOW_DESIGN).sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
@@ -17,19 +24,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# FLOORPLAN
-export CORE_UTILIZATION = 35
-export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.55
-
 # LEGALISATION HOOKS
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/padding.tcl
 
-# REPAIR
-export HOLD_SLACK_MARGIN = 0.1
-export TNS_END_PERCENT = 100
-
 export NUM_CORES = 2
+
+# FLOORPLAN AND REPAIR
+include $(FLOW_DIR)/$(FLOW_DESIGN).mk

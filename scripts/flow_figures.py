@@ -1,4 +1,4 @@
-"""Slack, derate and router figures of the wake counter's flow, from its logs and the router's report."""
+"""Slack, derate and router figures of a design's flow, from its logs and the router's report."""
 
 import argparse
 import math
