@@ -153,7 +153,8 @@ Two commands do everything on a fresh machine:
 `make test` runs the project's own tests alone (pytest; it reads the extractions, so `make layout
 extract lef` comes first), and `make signoff` the sign-off alone. `make layout_png` draws the
 pictures of ft_ring and of the macro, and `make crossings` reruns the crossings outside CI.
-`make counter_tb` runs the counter's bench and `make flow` the counter's flow by hand.
+`make counter_tb` runs the counter's bench, `make flow` the counter's flow and `make search_flow`
+the trim search's flow by hand.
 `make trim_curve` measures the period at nine trim codes at tt, ss_cold and ff_hot outside CI and
 writes `doc/data/trim_curve.csv`. `make plots` draws the datasheet's plots in doc/ from that file,
 the char records of a sign-off run (`CHAR_RUN`) and a run of the startup bench at tt
@@ -206,9 +207,10 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
                 code choice, each with the runner that char.py calls in Icarus
     rtl/        ft_wake_counter.sv, the wake counter
     tb/         the counter's self-checking bench and reset test
-    flow/       the counter's stock OpenROAD flow: config.mk, SDC and run.sh
+    flow/       the stock OpenROAD flow of the counter and the trim search: config.mk, each
+                design's settings and SDC, and run.sh
     signoff/    configurations, the locked limits copy, pending
     tests/      pytest tests, their inputs in tests/cases, planted faults in tests/faults
-    doc/        datasheet, design review, design failures, layout, crossings, counter flow,
+    doc/        datasheet, design review, design failures, layout, crossings, logic flow,
                 maximum step study; the datasheet's plots, their scripts in doc/plots and their
                 measured data in doc/data
