@@ -20,6 +20,9 @@ The IP is delivered as:
   gives the connectivity of the top level;
 - the wake counter, ``rtl/ft_wake_counter.sv``, placed and routed by the stock OpenROAD flow
   (``flow/``);
+- the trim search, ``rtl/ft_trim_search.sv``, which sets the trim code against a reference clock
+  on a production tester or re-trims the part in the field against the radio's crystal clock,
+  placed and routed by the same flow;
 - a timed real-number model of the oscillator, ``model/ft_osc_model.sv``, for system simulation.
 
 None of the built views is committed. Each is made from the scripts by the make targets above.
@@ -64,8 +67,35 @@ overrun           output     A wake-up came while irq was still set; clears with
 count_gray[15:0]  output     Present count in Gray code, registered
 ================  =========  ====================================================================
 
-Operating conditions
---------------------
+Trim search (ft_trim_search)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==============  =========  ======================================================================
+Pin             Direction  Description
+==============  =========  ======================================================================
+ref_clk         input      Reference clock, 1 to 32 MHz. The whole block runs on it
+rst_n           input      Asynchronous reset, released through two flops on ref_clk
+start           input      Level, synchronised. A search starts on its rise, and a rise during a
+                           search is ignored
+track           input      Static. Low: full search. High: tracking re-trim from the present code
+osc_clk         input      foyertimer clk, synchronised by two flops; its rising edges are counted
+target[19:0]    input      ref_clk cycles expected in PERIODS oscillator periods at 8 kHz, held
+                           while a search runs
+trim[5:0]       output     To the macro's trim pins. The code under test during a search, then
+                           the result, held until the next search. RESET_CODE after reset
+busy            output     High from the synchronised start rise until the result
+done            output     Rises with the result and falls on the next start
+error[20:0]     output     Signed count minus target at the result, for the tester's log
+==============  =========  ======================================================================
+
+==========  =======  ==================================================================
+Parameter   Default  Description
+==========  =======  ==================================================================
+PERIODS     4        Oscillator periods in one count
+SETTLE      8        Rising edges of osc_clk waited at a new code before its count starts
+RESET_CODE  28       trim after reset, the centre of the range at tt
+==========  =======  ==================================================================
+
 
 ==================  =================  =====================================================
 Parameter           Range              Note
@@ -368,11 +398,91 @@ Start-up at tt from a 100 us supply ramp (X, the startup bench at tt on the circ
 The drawn macro: ft_ring along the bottom with ft_schmitt in its lower left corner, ft_iref (the
 resistor array at the left and the PMOS columns) and ft_trim (the unit array) above it.
 
-Trim procedure
---------------
+Trim
+----
 
-The period follows T = T0 + K / r, with r = 0.70 + 0.01 code, closely enough over eight codes to
-set the trim from four period measurements at 1.8 V and 27 C:
+Production trim
+~~~~~~~~~~~~~~~
+
+A part is trimmed by ft_trim_search against the tester's reference clock. Connect trim[5:0] to
+the macro's trim pins and the macro's clk, after its standard-cell load, to osc_clk. Set target
+to the ref_clk cycles in PERIODS periods of 8 kHz,
+
+    target = round(f_ref x PERIODS / 8 kHz),
+
+which is 2,000 at 4 MHz and 4 periods, and raise start with track low. Each measurement leaves
+the code for SETTLE rising edges of osc_clk and then counts ref_clk cycles across PERIODS periods.
+A count above target means the period is long, and the frequency rises with the code, so the bit
+under test stays set. The search sets trim5 first and works down to trim0. Successive
+approximation ends on the code c below the crossing, up to a whole step off, so c and c + 1 are
+then both measured and the one whose count is nearer the target is kept (the lower on a tie).
+done rises with the result, trim and error hold until the next start, and the code can be read
+from trim and written to the part's fuses or non-volatile memory.
+
+A search makes eight measurements of SETTLE + PERIODS periods and about one more to align, about
+12 ms at 8 kHz with the defaults. The result lies within half a local code step and one count of
+8 kHz, at most about 0.65 % at the ends of the range. The count's resolution is one reference
+cycle in PERIODS periods (0.05 % at 4 MHz and 4 periods). A stopped oscillator ends each
+measurement when a 20-bit timer fills, so a search always ends, on code 63 with the largest error.
+
+SETTLE is sized from a transistor run of the largest code step (``code_step`` bench, X): the
+macro is settled at code 0 or 63 and stepped to the other end. The count over 4 periods that
+starts 8 edges after the step is within 0.004 % (tt), 0.003 % (ss_cold) and 0.028 % (ff_hot) of
+the settled period, against one count (0.05 %, own row search_settle). At ff_hot, whose periods are
+the shortest, single periods stay outside one count until the ninth edge. The runs are
+``signoff sim signoff/foyertimer.toml code_step --corner tt,ss_cold,ff_hot`` at commit a081633.
+
+Field re-trim
+~~~~~~~~~~~~~
+
+A radio SoC can run the same logic against its crystal clock, at the present supply and
+temperature. With track high, the search measures the present code and steps one code at a time
+toward the target until the count crosses it, then keeps the nearer of the last two codes. A wake
+counter running on the clock therefore never sees more than one code step at a time, and a part
+that has drifted by k codes is re-trimmed in about k + 2 measurements.
+
+Search on the macro
+~~~~~~~~~~~~~~~~~~~
+
+The search was run on the whole extracted macro with the RTL in one ngspice run (C: the logic in
+Icarus through ngspice's d_cosim, the macro as in X). The reference clock is 4 MHz, with PERIODS 4
+(2,000 counts) and SETTLE 8. The trim outputs reach the trim pins through bridges with 1 ns edges
+and 1 kOhm, and osc_clk is taken after the load inverter. Each corner runs at its own supply and
+temperature, so ss_cold and ff_hot show a re-trim at 0 C and 70 C. The frequency after the search
+is measured on the macro's clk over 4 periods after 8 more, once the last code step has settled.
+The operating point is solved with the trim pins low, so the first measurement follows a step from
+code 0 to 32.
+
+========================  ======  =====  =====  =====  ========  =========  ===========
+Run                       Supply  Temp   Start  Code   After     Search     Count
+                          V       C      code   found  kHz       ms         error
+========================  ======  =====  =====  =====  ========  =========  ===========
+tt, full search           1.80    27     28     28     8.0157    12.135     -4
+ss_cold, full search      1.62    0      28     56     7.9982    12.448     0
+ff_hot, full search       1.98    70     28     7      7.9696    11.483     +7
+tt, tracking re-trim      1.80    27     30     28     8.0157    5.906      -4
+========================  ======  =====  =====  =====  ========  =========  ===========
+
+Every result lies within 1 % of 8 kHz (own row search_freq), the worst 0.38 % low at ff_hot. The
+tracking run moved the code one step at a time (30, 29, 28, 27, then back to 28; own rows
+search_track_freq and search_track_step). These figures are from ``signoff sim
+signoff/foyertimer.toml search_cosim --corner tt,ss_cold,ff_hot`` at commit a9a7408.
+
+A 27 C trim leaves the part up to 3.30 % (tt) and 3.84 % (ff_hot) off over 0 to 70 C and the
+supply range (temp_dev). Re-trimmed at 0 C and 1.62 V on an ss part, and at 70 C and 1.98 V on an
+ff part, it runs within 0.02 % and 0.38 % of 8 kHz, which is the resolution of the trim itself.
+
+When ngspice takes back a rejected time step, the Icarus side stays ahead by up to 79 ns in these
+runs, and the shim prints a time reversal error and goes on. An osc_clk edge then reaches the
+logic late by at most that gap, under one 250 ns reference cycle, so a count can be one high or
+low. The runs print how often this happened (9 to 11 times a run).
+
+Model's trim fit
+~~~~~~~~~~~~~~~~
+
+The timed model chooses its code by a fit of four period measurements. The period follows
+T = T0 + K / r, with r = 0.70 + 0.01 code, closely enough over eight codes to set the trim from
+four period measurements at 1.8 V and 27 C:
 
 1. Measure the period at codes 0 and 63. Fit T0 and K through the two points, and take the code
    c that gives 125 us, rounded to the nearest code.

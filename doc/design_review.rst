@@ -248,9 +248,11 @@ through against the sign-off tool's own help and the project as built. Five faul
        CI.
      - costs CI time
      - The project's extracted netlist merges identical parallel units as m=N mult=N, so the
-       mismatch stays that of N units. The search is not built yet.
+       mismatch stays that of N units. The search on the macro runs at 4 MHz with 4 periods
+       (2,000 counts) and 8 settling periods from the settled start state, about 12 ms a search
+       and under 5 minutes a corner.
      - tests/test_pex_netlist.py (the netlist differs from Magic's only in lengths and merged
-       units, and the macro holds at most 140 MOSFET instances), CI's wall time
+       units, and the macro holds at most 140 MOSFET instances), search_cosim, CI's wall time
    * - Benches reach inside ft_iref by schematic names (jitter reads Rref from a device, iref_loop
        injects through an unscaled resistor copy, iref_start sets stack nodes by .ic), which an
        extraction renames or splits, and a resistor copy without xhigh_tc runs 6 to 11 % off
@@ -265,3 +267,28 @@ Two lesser findings were taken in as well. Ten straight 434.5 um strips would ma
 440 um long, so each segment is folded into four strips of 108.6 um joined in metal, all of one
 orientation between two dummy strips. Magic's plain ``lef write`` leaves gaps over q0 and the
 trigger nodes open to an SoC router, so the LEF is written with ``-hide`` (``make lef``).
+
+Two lesser findings concern the trim search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A search_freq row of 0.75 % keeps only 0.05 % over half the widest code step (about 0.65 %
+       at the ends of the range) and one count, so the row would judge quantisation rather than
+       the search.
+     - costs margin
+     - search_freq is 1 % on the macro, and the exact nearest-code choice is checked against an
+       exhaustive scan of the model's codes in the bench around the model.
+     - search_freq (search_cosim at tt, ss_cold and ff_hot), search_bench
+   * - A full search in the field steps a running clock through codes 32 to c for tens of
+       milliseconds, under a wake counter that is still counting.
+     - loses wake-ups
+     - A tracking mode (track high) moves one code per measurement from the present code until
+       the count crosses the target, and keeps the nearer of the last two.
+     - search_track_freq and search_track_step (search_cosim at tt from two codes off),
+       search_bench (both modes)

@@ -351,3 +351,19 @@ Trim coverage at the passive crossings, on the macro
    schematic (9.89 against 9.97 nA at tt). The n capacitors were shortened 0.8 %, to 18.06 um
    and 17.295 um for stage 0, which gives reaches of 2.07 % and 2.00 %
    (``signoff sim signoff/crossings.toml reach --corner ss_rc_low,ff_rc_high``).
+
+Trim search
+-----------
+
+Settling judged period by period
+   SETTLE was first checked by requiring every period after a step between codes 0 and 63 to be
+   within one count (0.05 %) of the settled period by the eighth rising edge. At ff_hot the step
+   up to code 63 needed nine edges, because its 74 us periods are the shortest while the mirror
+   gate lines settle in about the same absolute time at every corner. The search decides on the
+   count over 4 periods, and that count was within 0.028 % of the settled one at eight edges
+   (``signoff sim signoff/foyertimer.toml code_step --corner ff_hot``). SETTLE stays 8, and the
+   row search_settle judges the count against one count.
+
+Code step window at ss_cold
+   The first code_step window of 3.3 ms held 14 whole periods after the step at ss_cold, where
+   code 0 runs at about 215 us, and the bench needs 15. The window is now 3.8 ms.

@@ -10,7 +10,9 @@ times a ratio of two NMOS thresholds. A 6-bit trim sets the master mirror ratio 
 and a Schmitt trigger restores the output edge for a standard cell. A 16-bit wake counter in
 SystemVerilog, clocked by the oscillator, raises an interrupt every programmed number of periods,
 and a timed real-number model of the oscillator stands in for the transistors in system
-simulation.
+simulation. A trim search in SystemVerilog sets the trim code against a reference clock, on a
+production tester or in the field against a radio's crystal clock, where its tracking mode
+re-trims the running part one code at a time.
 
 ![foyertimer macro, 186.2 by 231.7 um](doc/foyertimer_layout.png)
 
@@ -101,6 +103,26 @@ each block is in the datasheet: 54.1 nW in ft_iref, 188.3 nW in ft_ring, 5.0 nW 
 0.003 nW in ft_trim, which only sinks current. The leakage share is below the simulator's current
 resolution, so only its pass is meaningful.
 
+The trim search's own rows in `signoff/foyertimer.toml`. search_cosim runs the RTL in Icarus
+inside ngspice on the macro's extraction (4 MHz reference, 4 periods or 2,000 counts, 8 settling
+periods), each corner at its own supply and temperature, so ss_cold and ff_hot show a re-trim at
+0 C and 70 C. code_step steps the macro between codes 0 and 63 to size the settling.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Frequency after the full search (code found) | 7.92 to 8.08 kHz | 8.0157 (28) | 7.9982 (56) | 7.9696 (7) |
+| Search time | | 12.135 ms | 12.448 ms | 11.483 ms |
+| Frequency after a tracking re-trim from code 30 (code found) | 7.92 to 8.08 kHz | 8.0157 (28) | | |
+| Largest trim step during the tracking re-trim | at most 1 | 1 | | |
+| Count error 8 edges after the largest code step | at most 0.05 % | 0.004 % | 0.003 % | 0.028 % |
+| Bench failures around the model, both modes, 1 to 32 MHz | 0 | SEARCH_TB_FAILURES | | |
+| Bench checks made | at least 100 | SEARCH_TB_CHECKS | | |
+| Outputs unknown after reset | 0 | SEARCH_TB_UNKNOWN | | |
+| Flow setup slack at 32 MHz, 5 % derate, slow / fast corner | at least 0 ns | 7.890 / 9.433 ns | | |
+| Flow hold slack, 5 % derate, slow / fast corner | at least 0 ns | 0.363 / 0.182 ns | | |
+| Derate applied by the flow | at least 5 % | 5.000 % | | |
+| Flow router violations | 0 | 0 | | |
+
 The macro's own configuration and the blocks' own rows, all on their extractions:
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
@@ -154,7 +176,9 @@ Two commands do everything on a fresh machine:
 extract lef` comes first), and `make signoff` the sign-off alone. `make layout_png` draws the
 pictures of ft_ring and of the macro, and `make crossings` reruns the crossings outside CI.
 `make counter_tb` runs the counter's bench, `make flow` the counter's flow and `make search_flow`
-the trim search's flow by hand.
+the trim search's flow by hand. `make search_tb` runs the trim search's bench around the model,
+`make search_cosim` the search on the macro at tt, and `make code_step` the code step bench at
+the three corners.
 `make trim_curve` measures the period at nine trim codes at tt, ss_cold and ff_hot outside CI and
 writes `doc/data/trim_curve.csv`. `make plots` draws the datasheet's plots in doc/ from that file,
 the char records of a sign-off run (`CHAR_RUN`) and a run of the startup bench at tt
@@ -194,19 +218,23 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
                 primitives they share), foyertimer.py (the macro), lef.sh (its LEF abstract) and
                 picture.py (the pictures)
     benches/    plain ngspice decks: osc, power (total and by block), startup, iref_start,
-                iref_loop, jitter, reach (codes 0 and 63) and each block's own row (iref_current,
-                trim_ratio, ring_period, schmitt_thresholds); crossings_all.toml and
+                iref_loop, jitter, code_step (a step between codes 0 and 63), reach (codes 0
+                and 63) and each block's own row (iref_current, trim_ratio, ring_period,
+                schmitt_thresholds); crossings_all.toml and
                 trim_curve.toml, the configurations that make crossings and make trim_curve run
                 outside CI
     scripts/    char.py (the trim fit, the after-trim rows and the model's agreement),
                 pex_netlist.py (the project's extracted netlists), startup and jitter
                 post-processing, counter_tb.py (the counter's bench), flow_figures.py (the flow's
                 slacks and violations), step_study.py (the maximum-step study), trim_curve.py
-                (periods at nine codes)
+                (periods at nine codes), search_cosim.py (the trim search on the macro),
+                code_step.py (periods after the largest code step) and search_tb.py (the trim
+                search's bench)
     model/      ft_osc_model.sv, the timed oscillator model, and ft_trim_fit.sv, the trim fit and
                 code choice, each with the runner that char.py calls in Icarus
-    rtl/        ft_wake_counter.sv, the wake counter
-    tb/         the counter's self-checking bench and reset test
+    rtl/        ft_wake_counter.sv, the wake counter, and ft_trim_search.sv, the trim search
+    tb/         the self-checking benches of the counter and the trim search, and the trim
+                search's wrapper for the run on the macro
     flow/       the stock OpenROAD flow of the counter and the trim search: config.mk, each
                 design's settings and SDC, and run.sh
     signoff/    configurations, the locked limits copy, pending
