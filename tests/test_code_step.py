@@ -126,3 +126,16 @@ def test_script_fails_without_data(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "settle_periods" not in result.stdout
+
+
+# The bench sizes the search's settling, so it must judge the count the search makes.
+def test_bench_judges_the_search_as_built():
+    import re
+
+    import code_step
+    import search_cosim
+
+    rtl = (Path(__file__).resolve().parent.parent / "rtl" / "ft_trim_search.sv").read_text()
+    defaults = dict(re.findall(r"parameter int\s+(PERIODS|SETTLE)\s*=\s*(\d+)", rtl))
+    assert (code_step.SETTLE, code_step.PERIODS) == (search_cosim.SETTLE, search_cosim.PERIODS)
+    assert (int(defaults["SETTLE"]), int(defaults["PERIODS"])) == (code_step.SETTLE, code_step.PERIODS)
