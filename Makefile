@@ -5,17 +5,20 @@ CONFIG := signoff/foyertimer.toml
 FIT_SOURCES := model/ft_trim_fit.sv model/ft_trim_fit_run.sv
 MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_run.sv
 COUNTER_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv rtl/ft_wake_counter.sv tb/ft_wake_counter_tb.sv
+SEARCH_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv rtl/ft_trim_search.sv tb/ft_trim_search_tb.sv
 
-.PHONY: all build typical counter_tb test signoff layout extract lef layout_png crossings flow trim_curve plots clean
+.PHONY: all build typical counter_tb search_tb test signoff layout extract lef layout_png crossings flow trim_curve plots clean
 
 all: build test
 
-# The trim fit and the oscillator model, each with its runner, and the wake counter in its bench.
+# The trim fit and the oscillator model, each with its runner, and the wake counter and the trim
+# search in their benches.
 build:
-	mkdir -p build/model build/counter
+	mkdir -p build/model build/counter build/search
 	iverilog -g2012 -s ft_trim_fit_run -o build/model/ft_trim_fit.vvp $(FIT_SOURCES)
 	iverilog -g2012 -s ft_osc_model_run -o build/model/ft_osc_model.vvp $(MODEL_SOURCES)
 	iverilog -g2012 -s ft_wake_counter_tb -o build/counter/ft_wake_counter_tb.vvp $(COUNTER_SOURCES)
+	iverilog -g2012 -s ft_trim_search_tb -o build/search/ft_trim_search_tb.vvp $(SEARCH_SOURCES)
 
 # The oscillator at the typical corner: frequency, edge and power.
 typical: layout extract
@@ -25,6 +28,11 @@ typical: layout extract
 counter_tb:
 	mkdir -p build/counter_tb
 	SIGNOFF_DIR=build/counter_tb $(PYTHON) scripts/counter_tb.py
+
+# The trim search's bench over its whole matrix, as the search_tb bench runs it (about a minute).
+search_tb:
+	mkdir -p build/search_tb
+	SIGNOFF_DIR=build/search_tb $(PYTHON) scripts/search_tb.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -153,7 +153,8 @@ Two commands do everything on a fresh machine:
 `make test` runs the project's own tests alone (pytest; it reads the extractions, so `make layout
 extract lef` comes first), and `make signoff` the sign-off alone. `make layout_png` draws the
 pictures of ft_ring and of the macro, and `make crossings` reruns the crossings outside CI.
-`make counter_tb` runs the counter's bench and `make flow` the counter's flow by hand.
+`make counter_tb` runs the counter's bench, `make search_tb` the trim search's bench and `make flow`
+the counter's flow by hand.
 `make trim_curve` measures the period at nine trim codes at tt, ss_cold and ff_hot outside CI and
 writes `doc/data/trim_curve.csv`. `make plots` draws the datasheet's plots in doc/ from that file,
 the char records of a sign-off run (`CHAR_RUN`) and a run of the startup bench at tt
@@ -199,13 +200,14 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
                 outside CI
     scripts/    char.py (the trim fit, the after-trim rows and the model's agreement),
                 pex_netlist.py (the project's extracted netlists), startup and jitter
-                post-processing, counter_tb.py (the counter's bench), flow_figures.py (the flow's
+                post-processing, counter_tb.py and search_tb.py (the counter's and the trim
+                search's benches, through icarus_bench.py), flow_figures.py (the flow's
                 slacks and violations), step_study.py (the maximum-step study), trim_curve.py
                 (periods at nine codes)
     model/      ft_osc_model.sv, the timed oscillator model, and ft_trim_fit.sv, the trim fit and
                 code choice, each with the runner that char.py calls in Icarus
-    rtl/        ft_wake_counter.sv, the wake counter
-    tb/         the counter's self-checking bench and reset test
+    rtl/        ft_wake_counter.sv, the wake counter, and ft_trim_search.sv, the trim search
+    tb/         the self-checking benches and reset tests of the counter and the trim search
     flow/       the counter's stock OpenROAD flow: config.mk, SDC and run.sh
     signoff/    configurations, the locked limits copy, pending
     tests/      pytest tests, their inputs in tests/cases, planted faults in tests/faults
