@@ -225,16 +225,16 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
                 outside CI
     scripts/    char.py (the trim fit, the after-trim rows and the model's agreement),
                 pex_netlist.py (the project's extracted netlists), startup and jitter
-                post-processing, counter_tb.py (the counter's bench), flow_figures.py (the flow's
+                post-processing, counter_tb.py and search_tb.py (the counter's and the trim
+                search's benches, through icarus_bench.py), flow_figures.py (the flow's
                 slacks and violations), step_study.py (the maximum-step study), trim_curve.py
-                (periods at nine codes), search_cosim.py (the trim search on the macro),
-                code_step.py (periods after the largest code step) and search_tb.py (the trim
-                search's bench)
+                (periods at nine codes), search_cosim.py (the trim search on the macro) and
+                code_step.py (periods after the largest code step)
     model/      ft_osc_model.sv, the timed oscillator model, and ft_trim_fit.sv, the trim fit and
                 code choice, each with the runner that char.py calls in Icarus
     rtl/        ft_wake_counter.sv, the wake counter, and ft_trim_search.sv, the trim search
-    tb/         the self-checking benches of the counter and the trim search, and the trim
-                search's wrapper for the run on the macro
+    tb/         the self-checking benches and reset tests of the counter and the trim search,
+                and the trim search's wrapper for the run on the macro
     flow/       the stock OpenROAD flow of the counter and the trim search: config.mk, each
                 design's settings and SDC, and run.sh
     signoff/    configurations, the locked limits copy, pending
