@@ -477,6 +477,27 @@ runs, and the shim prints a time reversal error and goes on. An osc_clk edge the
 logic late by at most that gap, under one 250 ns reference cycle, so a count can be one high or
 low. The runs print how often this happened (9 to 11 times a run).
 
+Logic
+~~~~~
+
+The self-checking bench (L, ``tb/ft_trim_search_tb.sv``) runs the search around the timed model
+over 33 runs: tt, ss_cold and ff_hot characterised from the transistor periods of the trim curve,
+mismatch offsets of -1.8, 0 and +1.8 % (three sigma) and offsets that put 8 kHz out of reach at
+either end, supplies and temperatures at their extremes, reference clocks of 1, 4, 13 and 32 MHz,
+and both modes, with tracking started two to five codes off on either side. Every result is
+checked against a scan of the model's 64 codes, and the nearest code must be found exactly unless
+two codes lie within two counts of the same distance (3 such ties in 227 searches). It also checks
+that a start during a search is ignored, that the result holds after done while the temperature
+moves, that tracking moves one code at a time, that a reset in the middle of a search leaves no
+output unknown, and that a stopped oscillator ends the search on code 63. It made 2432 checks with
+no failure and no unknown output (``make search_tb``, at commit a863e34). The planted slip
+search_bit_wrong_side, which keeps the bit on the wrong side of the compare, is caught by it.
+
+The stock OpenROAD flow on sky130hd (F) places and routes ft_trim_search with ref_clk at 32 MHz,
+timed at the counter's slow and fast corners with a 5 % derate: setup slack 7.890 and 9.433 ns,
+hold slack 0.363 and 0.182 ns, no router violation, in a 164 by 164 um die. The note on the logic
+flow has its settings and constraints.
+
 Model's trim fit
 ~~~~~~~~~~~~~~~~
 

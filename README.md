@@ -115,9 +115,9 @@ periods), each corner at its own supply and temperature, so ss_cold and ff_hot s
 | Frequency after a tracking re-trim from code 30 (code found) | 7.92 to 8.08 kHz | 8.0157 (28) | | |
 | Largest trim step during the tracking re-trim | at most 1 | 1 | | |
 | Count error 8 edges after the largest code step | at most 0.05 % | 0.004 % | 0.003 % | 0.028 % |
-| Bench failures around the model, both modes, 1 to 32 MHz | 0 | SEARCH_TB_FAILURES | | |
-| Bench checks made | at least 100 | SEARCH_TB_CHECKS | | |
-| Outputs unknown after reset | 0 | SEARCH_TB_UNKNOWN | | |
+| Bench failures around the model, both modes, 1 to 32 MHz | 0 | 0 | | |
+| Bench checks made | at least 100 | 2432 | | |
+| Outputs unknown after reset | 0 | 0 | | |
 | Flow setup slack at 32 MHz, 5 % derate, slow / fast corner | at least 0 ns | 7.890 / 9.433 ns | | |
 | Flow hold slack, 5 % derate, slow / fast corner | at least 0 ns | 0.363 / 0.182 ns | | |
 | Derate applied by the flow | at least 5 % | 5.000 % | | |
