@@ -427,7 +427,7 @@ measurement when a 20-bit timer fills, so a search always ends, on code 63 with 
 
 SETTLE is sized from a transistor run of the largest code step (``code_step`` bench, X): the
 macro is settled at code 0 or 63 and stepped to the other end. The count over 4 periods that
-starts 8 edges after the step is within 0.004 % (tt), 0.003 % (ss_cold) and 0.028 % (ff_hot) of
+starts 8 edges after the step is within 0.004 % (tt), 0.003 % (ss_cold) and 0.027 % (ff_hot) of
 the settled period, against one count (0.05 %, own row search_settle). At ff_hot, whose periods are
 the shortest, single periods stay outside one count until the ninth edge. The runs are
 ``signoff sim signoff/foyertimer.toml code_step --corner tt,ss_cold,ff_hot`` at commit a081633.

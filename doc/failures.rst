@@ -361,8 +361,8 @@ Settling judged period by period
    up to code 63 needed nine edges, because its 74 us periods are the shortest while the mirror
    gate lines settle in about the same absolute time at every corner. The search decides on the
    count over 4 periods, and that count was within 0.028 % of the settled one at eight edges
-   (``signoff sim signoff/foyertimer.toml code_step --corner ff_hot``). SETTLE stays 8, and the
-   row search_settle judges the count against one count.
+   (``signoff sim signoff/foyertimer.toml code_step --corner ff_hot``, with the first window
+   below). SETTLE stays 8, and the row search_settle judges the count against one count.
 
 Code step window at ss_cold
    The first code_step window of 3.3 ms held 14 whole periods after the step at ss_cold, where

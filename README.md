@@ -114,7 +114,7 @@ periods), each corner at its own supply and temperature, so ss_cold and ff_hot s
 | Search time | | 12.135 ms | 12.448 ms | 11.483 ms |
 | Frequency after a tracking re-trim from code 30 (code found) | 7.92 to 8.08 kHz | 8.0157 (28) | | |
 | Largest trim step during the tracking re-trim | at most 1 | 1 | | |
-| Count error 8 edges after the largest code step | at most 0.05 % | 0.004 % | 0.003 % | 0.028 % |
+| Count error 8 edges after the largest code step | at most 0.05 % | 0.004 % | 0.003 % | 0.027 % |
 | Bench failures around the model, both modes, 1 to 32 MHz | 0 | 0 | | |
 | Bench checks made | at least 100 | 2432 | | |
 | Outputs unknown after reset | 0 | 0 | | |
