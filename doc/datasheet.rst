@@ -365,7 +365,8 @@ Macro (X)                  247.1     The blocks' sum lies within 0.13 % of it (o
 Pending and unmet
 -----------------
 
-Nothing is pending, and no row of the specification is unmet on the extracted macro. Both
+No row of the specification or of the trim search is unmet on the extracted macro. The only
+pending entry is the 32.768 kHz variant, which is not built yet. Both
 stretch rows are met: power at 247.1 nW against 250 nW, and the jitter estimate at 0.057 % against
 0.1 %. The jitter is an estimate from .noise with one stage held charging, because ngspice has no
 periodic noise analysis and its devices are silent in transient.

@@ -160,8 +160,10 @@ The other crossings were run once outside CI by `make crossings` before the macr
 with ft_ring extracted and the other blocks as schematics, and the note on the crossings records
 each figure. They have not been rerun on the macro.
 
-Nothing is pending, and every row of the specification is met on the extracted macro. Both
-stretch rows are met, power by 2.9 nW.
+Every row of the specification and every own row of the trim search is met on the extracted
+macro. Both stretch rows are met, power by 2.9 nW. The only pending entry is the 32.768 kHz
+variant, foyertimer_32k, which is not built yet; its locked rows are copied into
+`signoff/foyertimer_32k.limits.toml`, and no configuration includes them yet.
 
 ## Use
 
