@@ -118,7 +118,9 @@ otherwise. The source column says what was simulated:
 - B: ft_iref with ft_trim as its load at code 28, each from its own extraction;
 - M: the timed model against X;
 - L: logic simulation of the RTL in Icarus around the model;
-- F: the flow's routed layout, timed with the flow's extracted parasitics.
+- F: the flow's routed layout, timed with the flow's extracted parasitics;
+- C: the trim search's RTL in Icarus driving X in one ngspice run, each corner at its own supply
+  and temperature.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and
 ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are taken at 1.8 V and
@@ -325,15 +327,29 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      -
      - 0
      - F
+   * - Frequency after the trim search, 4 MHz reference, 4 periods, SETTLE 8
+     - 7.970
+     - 8.016
+     - 8.016
+     - kHz
+     - 7.92 to 8.08 (own)
+     - C
+   * - Trim search time, full search
+     - 11.48
+     - 12.14
+     - 12.45
+     - ms
+     -
+     - C
 
 Typ is the tt figure. Min and max are taken over tt, ss_cold and ff_hot, and only tt is run where
 min and max are empty. The jitter is estimated from .noise of the whole macro with one stage held
 charging, and the leakage share lies below the simulator's current resolution, so only its pass
 is meaningful.
 
-All figures are from the clean-clone CI run (``.ci/run``) of commit fda05fa, which took 15.1
+All figures are from the clean-clone CI run (``.ci/run``) of commit e87e110, which took 21.6
 minutes on 8 cores. Every configuration ended SIGNOFF PASS: ``signoff/foyertimer.toml`` (the rows
-above and the four planted faults), ``signoff/foyertimer_macro.toml`` (DRC, flat LVS, the LEF,
+above, the trim search's own rows and the five planted faults), ``signoff/foyertimer_macro.toml`` (DRC, flat LVS, the LEF,
 the macro's area of 43,143 um2 against 45,000, and the macro at code 28 at 8.02, 6.36 and 9.83
 kHz at tt, ss_cold and ff_hot), the four blocks' own configurations (DRC, LVS and one row each,
 listed in the README) and ``signoff/crossings.toml`` (the crossings of process and passives
@@ -431,7 +447,8 @@ macro is settled at code 0 or 63 and stepped to the other end. The count over 4 
 starts 8 edges after the step is within 0.004 % (tt), 0.003 % (ss_cold) and 0.027 % (ff_hot) of
 the settled period, against one count (0.05 %, own row search_settle). At ff_hot, whose periods are
 the shortest, single periods stay outside one count until the ninth edge. The runs are
-``signoff sim signoff/foyertimer.toml code_step --corner tt,ss_cold,ff_hot`` at commit a081633.
+``signoff sim signoff/foyertimer.toml code_step --corner tt,ss_cold,ff_hot`` at commit a081633, and
+the CI run of e87e110 gave the same figures.
 
 Field re-trim
 ~~~~~~~~~~~~~
@@ -467,7 +484,8 @@ tt, tracking re-trim      1.80    27     30     28     8.0157    5.906      -4
 Every result lies within 1 % of 8 kHz (own row search_freq), the worst 0.38 % low at ff_hot. The
 tracking run moved the code one step at a time (30, 29, 28, 27, then back to 28; own rows
 search_track_freq and search_track_step). These figures are from ``signoff sim
-signoff/foyertimer.toml search_cosim --corner tt,ss_cold,ff_hot`` at commit a9a7408.
+signoff/foyertimer.toml search_cosim --corner tt,ss_cold,ff_hot`` at commit a9a7408, and the CI
+run of e87e110 gave the same figures.
 
 A 27 C trim leaves the part up to 3.30 % (tt) and 3.84 % (ff_hot) off over 0 to 70 C and the
 supply range (temp_dev). Re-trimmed at 0 C and 1.62 V on an ss part, and at 70 C and 1.98 V on an
@@ -476,7 +494,7 @@ ff part, it runs within 0.02 % and 0.38 % of 8 kHz, which is the resolution of t
 When ngspice takes back a rejected time step, the Icarus side stays ahead by up to 79 ns in these
 runs, and the shim prints a time reversal error and goes on. An osc_clk edge then reaches the
 logic late by at most that gap, under one 250 ns reference cycle, so a count can be one high or
-low. The runs print how often this happened (9 to 11 times a run).
+low. The runs print how often this happened (2 to 11 times a run).
 
 Logic
 ~~~~~
@@ -491,13 +509,14 @@ two codes lie within two counts of the same distance (3 such ties in 227 searche
 that a start during a search is ignored, that the result holds after done while the temperature
 moves, that tracking moves one code at a time, that a reset in the middle of a search leaves no
 output unknown, and that a stopped oscillator ends the search on code 63. It made 2432 checks with
-no failure and no unknown output (``make search_tb``, at commit a863e34). The planted slip
-search_bit_wrong_side, which keeps the bit on the wrong side of the compare, is caught by it.
+no failure and no unknown output (``make search_tb`` at commit a863e34, and the same in the CI run
+of e87e110). The planted slip search_bit_wrong_side, which keeps the bit on the wrong side of the
+compare, is caught by it.
 
 The stock OpenROAD flow on sky130hd (F) places and routes ft_trim_search with ref_clk at 32 MHz,
 timed at the counter's slow and fast corners with a 5 % derate: setup slack 7.890 and 9.433 ns,
-hold slack 0.363 and 0.182 ns, no router violation, in a 164 by 164 um die. The note on the logic
-flow has its settings and constraints.
+hold slack 0.363 and 0.182 ns, no router violation, in a 164 by 164 um die (CI run of e87e110).
+The note on the logic flow has its settings and constraints.
 
 Model's trim fit
 ~~~~~~~~~~~~~~~~

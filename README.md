@@ -57,8 +57,8 @@ The wake counter's ports and its handshake, and the model's, are in the datashee
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit fda05fa on 2026-12-25, which
-took 15.1 minutes on 8 cores and runs `signoff run` on each configuration. Every transistor row
+The figures below come from `.ci/run` on a clean clone of commit e87e110 on 2026-12-25, which
+took 21.6 minutes on 8 cores and runs `signoff run` on each configuration. Every transistor row
 runs on the macro's flat C-only extraction (X), in the project's netlist of
 `scripts/pex_netlist.py`. The reference start and loop rows run ft_iref with ft_trim as its load,
 each from its own extraction. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and
@@ -103,7 +103,7 @@ each block is in the datasheet: 54.1 nW in ft_iref, 188.3 nW in ft_ring, 5.0 nW 
 0.003 nW in ft_trim, which only sinks current. The leakage share is below the simulator's current
 resolution, so only its pass is meaningful.
 
-The trim search's own rows in `signoff/foyertimer.toml`. search_cosim runs the RTL in Icarus
+The trim search's own rows in `signoff/foyertimer.toml`, from the same run. search_cosim runs the RTL in Icarus
 inside ngspice on the macro's extraction (4 MHz reference, 4 periods or 2,000 counts, 8 settling
 periods), each corner at its own supply and temperature, so ss_cold and ff_hot show a re-trim at
 0 C and 70 C. code_step steps the macro between codes 0 and 63 to size the settling.
@@ -142,8 +142,9 @@ foyertimer_macro.toml adds the flat LVS of the whole macro and its LEF. The plan
 caught: a trim base leg of 60 units, drawn and written alike, once against freq_typ and once
 against trim_freq through the model's code, and in ft_trim's own row; a start-up pull-down gated
 from the wrong node, drawn and written alike (iref_start); an irq cleared on the level of irq_clr
-rather than its rise (counter_bench); a via left out of leg 1's cascode gate (ft_ring's LVS); and
-the macro's trim0 and trim1 pins crossed (the macro's LVS).
+rather than its rise (counter_bench); the trim search's successive-approximation bit kept on the
+wrong side of the compare (search_bench); a via left out of leg 1's cascode gate (ft_ring's LVS);
+and the macro's trim0 and trim1 pins crossed (the macro's LVS).
 
 `signoff/crossings.toml` keeps the crossings that needed a row, all on the macro's extraction:
 
@@ -172,7 +173,7 @@ Two commands do everything on a fresh machine:
     make typical      # the macro at the typical corner: prints freq_khz, edge_ns and total_nw
     bash .ci/run      # installs what it needs, builds, runs the tests and the whole sign-off
 
-`.ci/run` took about 15 minutes on 8 cores.
+`.ci/run` took about 22 minutes on 8 cores.
 
 `make test` runs the project's own tests alone (pytest; it reads the extractions, so `make layout
 extract lef` comes first), and `make signoff` the sign-off alone. `make layout_png` draws the
