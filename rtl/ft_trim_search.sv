@@ -114,12 +114,16 @@ module ft_trim_search #(
     end
 
   // DISTANCE FROM TARGET
+  function automatic logic [20:0] magnitude(input logic signed [20:0] value);
+    return value < 0 ? 21'(-value) : 21'(value);
+  endfunction
+
   logic signed [20:0] difference;
-  logic        [20:0] distance, best_distance;
+  logic        [20:0] distance;
   logic               slow;          // the period is longer than the target's
 
   assign difference = $signed({1'b0, count}) - $signed({1'b0, target});
-  assign distance   = difference < 0 ? 21'(-difference) : 21'(difference);
+  assign distance   = magnitude(difference);
   assign slow       = count > target;
 
   // SEARCH
@@ -132,6 +136,9 @@ module ft_trim_search #(
   logic               going_up;
   logic [5:0]         best_code;
   logic signed [20:0] best_difference;
+  logic        [20:0] best_distance;
+
+  assign best_distance = magnitude(best_difference);
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
@@ -145,7 +152,6 @@ module ft_trim_search #(
       going_up        <= 1'b0;
       best_code       <= '0;
       best_difference <= '0;
-      best_distance   <= '0;
     end else begin
       launch <= 1'b0;
       case (search)
@@ -179,7 +185,6 @@ module ft_trim_search #(
           if (measured) begin
             best_code       <= trim;
             best_difference <= difference;
-            best_distance   <= distance;
             if (trim == 6'd63) begin
               search <= S_IDLE;
               busy   <= 1'b0;
@@ -209,7 +214,6 @@ module ft_trim_search #(
           if (measured) begin
             best_code       <= trim;
             best_difference <= difference;
-            best_distance   <= distance;
             going_up        <= slow;
             if (difference == 0 || (slow && trim == 6'd63) || (!slow && trim == 6'd0)) begin
               search <= S_IDLE;
@@ -244,7 +248,6 @@ module ft_trim_search #(
             end else begin
               best_code       <= trim;
               best_difference <= difference;
-              best_distance   <= distance;
               trim            <= going_up ? trim + 1'b1 : trim - 1'b1;
               launch          <= 1'b1;
             end
