@@ -14,6 +14,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).absolute().parent))
 import char  # noqa: E402
 import char_measure as measure  # noqa: E402
+from icarus_bench import BenchError, compile_bench  # noqa: E402
 from waveform import WaveformError, crossings, mean_period, read_table  # noqa: E402
 
 ROOT = Path(__file__).absolute().parents[1]
@@ -46,6 +47,7 @@ TRACK_START_US = 1500.0
 LONGEST_PERIOD_US = 250.0
 FULL_MEASUREMENTS = 8
 RUN_TIMEOUT_S = 1800
+ICARUS_TIMEOUT_S = 60
 
 SHIM_REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!$", re.M)
 SETTINGS = re.compile(r"^search: ref_mhz = (\S+), periods = (\d+), settle = (\d+), target = (\d+), "
@@ -135,8 +137,7 @@ def search_figures(table, vdd, settle=SETTLE, periods=PERIODS):
         period = mean_period(edges, periods, skip=settle)
     except WaveformError as error:
         raise SearchError(f"after the search: {error}") from None
-    return {"search_ms": (busy_fall - busy_rise) * 1e3, "done_us": done_rise * 1e6,
-            "pin_code": pin_code(table, vdd), "freq_khz": 1e-3 / period}
+    return {"search_ms": (busy_fall - busy_rise) * 1e3, "pin_code": pin_code(table, vdd), "freq_khz": 1e-3 / period}
 
 
 # DECK
@@ -193,13 +194,8 @@ print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
 
 # RUNS
 def compile_search(folder, parameters):
-    program = folder / "search.vvp"
-    overrides = [f"-P{TOP}.{name}={value}" for name, value in parameters.items()]
-    done = subprocess.run(["iverilog", "-g2012", "-s", TOP, *overrides, "-o", str(program), *map(str, SOURCES)],
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    if done.returncode != 0 or not program.is_file():
-        raise SearchError("iverilog failed: " + (done.stderr or done.stdout).strip()[:300])
-    return program
+    return compile_bench(ROOT, SOURCES, TOP, folder / "search.vvp", folder / "search_compile.log", ICARUS_TIMEOUT_S,
+                         parameters)
 
 
 def run_search(folder, environment, name, track, reset_code, start_us, measurements):
@@ -292,7 +288,7 @@ def main():
             futures = {name: pool.submit(run_search, environment["folder"], environment, name, *settings)
                        for name, settings in runs.items()}
             results = {name: future.result() for name, future in futures.items()}
-    except (SearchError, char.CharError, measure.MeasureError) as error:
+    except (SearchError, BenchError, char.CharError, measure.MeasureError) as error:
         say(f"failed: {error}")
         return 1
 
