@@ -347,7 +347,7 @@ min and max are empty. The jitter is estimated from .noise of the whole macro wi
 charging, and the leakage share lies below the simulator's current resolution, so only its pass
 is meaningful.
 
-All figures are from the clean-clone CI run (``.ci/run``) of commit e87e110, which took 21.6
+All figures are from the clean-clone CI run (``.ci/run``) of commit aa9f8f3, which took 21.6
 minutes on 8 cores. Every configuration ended SIGNOFF PASS: ``signoff/foyertimer.toml`` (the rows
 above, the trim search's own rows and the five planted faults), ``signoff/foyertimer_macro.toml`` (DRC, flat LVS, the LEF,
 the macro's area of 43,143 um2 against 45,000, and the macro at code 28 at 8.02, 6.36 and 9.83
@@ -448,7 +448,7 @@ starts 8 edges after the step is within 0.004 % (tt), 0.003 % (ss_cold) and 0.02
 the settled period, against one count (0.05 %, own row search_settle). At ff_hot, whose periods are
 the shortest, single periods stay outside one count until the ninth edge. The runs are
 ``signoff sim signoff/foyertimer.toml code_step --corner tt,ss_cold,ff_hot`` at commit a081633, and
-the CI run of e87e110 gave the same figures.
+the CI run of aa9f8f3 gave the same figures.
 
 Field re-trim
 ~~~~~~~~~~~~~
@@ -485,7 +485,7 @@ Every result lies within 1 % of 8 kHz (own row search_freq), the worst 0.38 % lo
 tracking run moved the code one step at a time (30, 29, 28, 27, then back to 28; own rows
 search_track_freq and search_track_step). These figures are from ``signoff sim
 signoff/foyertimer.toml search_cosim --corner tt,ss_cold,ff_hot`` at commit a9a7408, and the CI
-run of e87e110 gave the same figures.
+run of aa9f8f3 gave the same figures.
 
 A 27 C trim leaves the part up to 3.30 % (tt) and 3.84 % (ff_hot) off over 0 to 70 C and the
 supply range (temp_dev). Re-trimmed at 0 C and 1.62 V on an ss part, and at 70 C and 1.98 V on an
@@ -510,12 +510,12 @@ that a start during a search is ignored, that the result holds after done while 
 moves, that tracking moves one code at a time, that a reset in the middle of a search leaves no
 output unknown, and that a stopped oscillator ends the search on code 63. It made 2432 checks with
 no failure and no unknown output (``make search_tb`` at commit a863e34, and the same in the CI run
-of e87e110). The planted slip search_bit_wrong_side, which keeps the bit on the wrong side of the
+of aa9f8f3). The planted slip search_bit_wrong_side, which keeps the bit on the wrong side of the
 compare, is caught by it.
 
 The stock OpenROAD flow on sky130hd (F) places and routes ft_trim_search with ref_clk at 32 MHz,
-timed at the counter's slow and fast corners with a 5 % derate: setup slack 7.890 and 9.433 ns,
-hold slack 0.363 and 0.182 ns, no router violation, in a 164 by 164 um die (CI run of e87e110).
+timed at the counter's slow and fast corners with a 5 % derate: setup slack 7.957 and 9.452 ns,
+hold slack 0.146 and 0.113 ns, no router violation, in a 159 by 159 um die (CI run of aa9f8f3).
 The note on the logic flow has its settings and constraints.
 
 Model's trim fit

@@ -95,7 +95,7 @@ ref_clk driver           clkbuf_2                              Arrives through t
                                                                buffers
 Data input driver        buf_2                                 As the counter's
 Output load              10 fF                                 As the counter's
-Floorplan                35 % utilisation, square,             164 by 164 um die for 1,036 cells
+Floorplan                35 % utilisation, square,             159 by 159 um die for 997 cells
                          placement density 0.55                after synthesis
 =======================  ====================================  =====================================
 
@@ -141,18 +141,17 @@ The figures below are timed on the routed layout of each flow, with its OpenRCX 
 counter's come from ``make flow`` (``bash flow/run.sh build/flow``) on this machine, and
 ``signoff sim signoff/foyertimer.toml counter_flow`` printed the same six values.
 
-The trim search's come from ``bash flow/run.sh build/search_flow ft_trim_search``, the command of
-the search_flow bench and of ``make search_flow``, at commit 9148789. A sign-off run of a
-configuration that held only the two flow benches and their rows ran both flows at that commit.
-Every flow_* and search_flow_* row was met, and the counter printed the six values below again.
+The trim search's come from the search_flow bench (``bash flow/run.sh build/search_flow
+ft_trim_search``, also ``make search_flow``) in the clean-clone CI run of commit aa9f8f3, which
+met every flow_* and search_flow_* row and printed the counter's six values below again.
 
 =======================  ===========  ===========  =================================================
 Figure                   Counter      Trim search  Trim search's worst path
 =======================  ===========  ===========  =================================================
-setup_slack_slow_ns      8.419        7.890        trim[3] register to its output port, 10 ns bound
-hold_slack_slow_ns       0.338        0.363        removal at count[7] from the reset synchroniser
-setup_slack_fast_ns      9.518        9.433        trim[3] register to its output port, 10 ns bound
-hold_slack_fast_ns       0.179        0.182        removal at cycles[12] from the reset synchroniser
+setup_slack_slow_ns      8.419        7.957        trim[2] register to its output port, 10 ns bound
+hold_slack_slow_ns       0.338        0.146        removal at cycles[3] from the reset synchroniser
+setup_slack_fast_ns      9.518        9.452        trim[2] register to its output port, 10 ns bound
+hold_slack_fast_ns       0.179        0.113        removal at start_sync[0] from the reset synchroniser
 derate_pct               5.000        5.000        both corners, late and early
 route_violations         0            0
 =======================  ===========  ===========  =================================================
@@ -162,16 +161,11 @@ clock tree holds nine clkbuf_16 buffers and seven dummy loads, and hold repair a
 synthesis inserted one buffer. The run took 77 s of wall time on two threads, of which detailed
 routing took 14 s.
 
-For the trim search, the worst register-to-register setup slack at the slow corner is 10.644 ns,
-from count[0] through the comparison with target to trim[5]. The worst path from target ends at
-the same register with 10.94 ns of slack against its 31.25 ns bound. The netlist has 143
-registers. Yosys recodes the search state one-hot (six flops for three), and drops
-best_distance[0], which equals best_difference[0], and best_distance[20], which is always zero.
-The routed block holds 1,449 instances without fill (335 of them tap cells and 53 port buffers),
-a standard-cell utilisation of 41.9 % of its 26,981 um2 die. The clock tree holds 17 clkbuf_16
-buffers and 15 dummy loads, and no hold buffer was needed. The flow and both timing sessions
-took 203 s of wall time on two threads when run alone, of which detailed routing took about
-2 minutes over five iterations.
+For the trim search, the worst register-to-register setup slack at the slow corner is 15.245 ns,
+from count[0] through the comparison with target to trim[0]. The netlist has 124 registers
+(120 dfrtp_1 and 4 dfstp_1), and the cells take 10,340 um2, 43 % of the 159.4 by 159.4 um die.
+The flow and both timing sessions took 180 s of wall time on two threads in that CI run, beside
+the other benches.
 
 Limits of the analysis
 ----------------------

@@ -57,7 +57,7 @@ The wake counter's ports and its handshake, and the model's, are in the datashee
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e87e110 on 2026-12-25, which
+The figures below come from `.ci/run` on a clean clone of commit aa9f8f3 on 2026-12-25, which
 took 21.6 minutes on 8 cores and runs `signoff run` on each configuration. Every transistor row
 runs on the macro's flat C-only extraction (X), in the project's netlist of
 `scripts/pex_netlist.py`. The reference start and loop rows run ft_iref with ft_trim as its load,
@@ -118,8 +118,8 @@ periods), each corner at its own supply and temperature, so ss_cold and ff_hot s
 | Bench failures around the model, both modes, 1 to 32 MHz | 0 | 0 | | |
 | Bench checks made | at least 100 | 2432 | | |
 | Outputs unknown after reset | 0 | 0 | | |
-| Flow setup slack at 32 MHz, 5 % derate, slow / fast corner | at least 0 ns | 7.890 / 9.433 ns | | |
-| Flow hold slack, 5 % derate, slow / fast corner | at least 0 ns | 0.363 / 0.182 ns | | |
+| Flow setup slack at 32 MHz, 5 % derate, slow / fast corner | at least 0 ns | 7.957 / 9.452 ns | | |
+| Flow hold slack, 5 % derate, slow / fast corner | at least 0 ns | 0.146 / 0.113 ns | | |
 | Derate applied by the flow | at least 5 % | 5.000 % | | |
 | Flow router violations | 0 | 0 | | |
 
