@@ -45,19 +45,22 @@ code_step: layout extract
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The four drawn blocks and the macro that places them, its LEF abstract and the pictures for
-# the documents.
+# The drawn blocks and the two macros that place them (the 8 kHz ring or the 32.768 kHz one),
+# their LEF abstracts and the pictures for the documents.
 LEAVES := ft_iref ft_trim ft_ring ft_schmitt
 layout:
 	for cell in $(LEAVES); do $(PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
+	$(PYTHON) layout/ft_ring.py build/gds/ft_ring_32k.gds 32k
 	$(PYTHON) layout/foyertimer.py build/gds build/gds/foyertimer.gds
+	$(PYTHON) layout/foyertimer.py build/gds build/gds/foyertimer_32k.gds 32k
 
 # The project's extracted netlists: Magic's, with every res_xhigh_po length times xhigh_tc and
 # identical parallel MOSFETs merged (scripts/pex_netlist.py). Their configurations name the
 # project's netlist through [vars] pex, which is emptied here to extract Magic's first. ft_ring and
 # ft_schmitt are simulated from Magic's own, extracted here too so that the name test reads every cell.
-PEX_CELLS := ft_iref:signoff/ft_iref.toml ft_trim:signoff/ft_trim.toml foyertimer:signoff/foyertimer_macro.toml
-MAGIC_CELLS := ft_ring:signoff/ft_ring.toml ft_schmitt:signoff/ft_schmitt.toml
+PEX_CELLS := ft_iref:signoff/ft_iref.toml ft_trim:signoff/ft_trim.toml foyertimer:signoff/foyertimer_macro.toml \
+             foyertimer_32k:signoff/foyertimer_32k_macro.toml
+MAGIC_CELLS := ft_ring:signoff/ft_ring.toml ft_ring_32k:signoff/ft_ring_32k.toml ft_schmitt:signoff/ft_schmitt.toml
 extract:
 	mkdir -p build/pex
 	for entry in $(PEX_CELLS); do \
@@ -69,10 +72,12 @@ extract:
 lef:
 	mkdir -p build/lef
 	bash layout/lef.sh build/gds/foyertimer.gds build/lef/foyertimer.lef
+	bash layout/lef.sh build/gds/foyertimer_32k.gds build/lef/foyertimer_32k.lef
 
 layout_png: layout
 	$(PYTHON) layout/picture.py build/gds/ft_ring.gds doc/ft_ring_layout.png
 	$(PYTHON) layout/picture.py build/gds/foyertimer.gds doc/foyertimer_layout.png 640
+	$(PYTHON) layout/picture.py build/gds/foyertimer_32k.gds doc/foyertimer_32k_layout.png 640
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: layout extract lef

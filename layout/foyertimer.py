@@ -5,7 +5,10 @@ import klayout.db as db
 
 from drawing import PIN, dbu, label, layout, rect, start, via1, via2, write
 
-LEAVES = ("ft_ring", "ft_schmitt", "ft_iref", "ft_trim")
+# The 32.768 kHz macro is the same floor plan around its own ring.
+VARIANTS = {"8k": ("foyertimer", "ft_ring"), "32k": ("foyertimer_32k", "ft_ring_32k")}
+MACRO, RING = VARIANTS[sys.argv[3] if len(sys.argv) > 3 else "8k"]
+LEAVES = (RING, "ft_schmitt", "ft_iref", "ft_trim")
 
 # FLOOR PLAN
 # ft_ring along the bottom, with ft_schmitt in the empty corner of its own cell at the left end of
@@ -35,7 +38,7 @@ RING_VSS_RAIL_Y = 0.4
 RING_VDD_RAIL_Y = 78.2      # top n-tap rail
 RING_VDD_TAP_Y = 33.8       # lower n-tap rail, joined to the left vdd column
 
-top = start("foyertimer")
+top = start(MACRO)
 
 
 def pin(net, layer, x0, y0, x1, y1):
@@ -260,7 +263,7 @@ def build(folder):
 
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
-    target = sys.argv[2] if len(sys.argv) > 2 else os.path.join(folder, "foyertimer.gds")
+    target = sys.argv[2] if len(sys.argv) > 2 else os.path.join(folder, MACRO + ".gds")
     build(folder)
     os.makedirs(os.path.dirname(target), exist_ok=True)
     write(target)

@@ -3,7 +3,18 @@ import sys
 
 from drawing import contact_column, cuts, label, mim, mim_contact, plate_to_vss, rect, square, start, strip, stub, tap_rail, via1, via2, wire1, write
 
-start("ft_ring")
+# SIZES
+# The 32.768 kHz variant keeps the floor plan and scales what sets the period: C_N and C_Q, the trip
+# device's W and L together, a shorter reset NMOS on n and a wider thyristor PMOS.
+VARIANTS = {
+    "8k": {"cell": "ft_ring", "trip_w": 10.0, "trip_l": 4.0, "thyristor_w": 2.0, "reset_l": 4.0,
+           "q_cap": 16.0, "n_cap_w": 18.9, "n_cap_l": 18.06, "n_cap_l_first": 17.295},
+    "32k": {"cell": "ft_ring_32k", "trip_w": 5.0, "trip_l": 2.0, "thyristor_w": 4.0, "reset_l": 1.0,
+            "q_cap": 7.14, "n_cap_w": 8.4, "n_cap_l": 8.07, "n_cap_l_first": 7.718},
+}
+VARIANT = VARIANTS[sys.argv[2] if len(sys.argv) > 2 else "8k"]
+
+start(VARIANT["cell"])
 
 
 # FLOOR PLAN
@@ -38,8 +49,8 @@ RIGHT_EDGE = ARRAY_X + 10 * UNIT_L + 11 * ARRAY_SD + 4.6
 
 DIODE_X = 22.0
 STAGE_X = (28.0, 72.0, 116.0)
-N_CAP_LENGTH = 18.06
-N_CAP_LENGTH_FIRST = 17.295    # 4 % short, so the ring leaves the symmetric mode
+N_CAP_LENGTH = VARIANT["n_cap_l"]
+N_CAP_LENGTH_FIRST = VARIANT["n_cap_l_first"]    # 4 % short, so the ring leaves the symmetric mode
 BUS_X = (26.5, 160.5)
 
 # Unit order, dummies at both ends. D is the diode, A B C are legs 0 1 2.
@@ -80,9 +91,10 @@ def stage(k, x0, n_cap_length):
 
     # NMOS, tops aligned under the channel
     head = NMOS_TOP + 0.415
-    cols, _, _ = strip(x0 + 1.0, NMOS_TOP - 10.0, 10.0, [q, (n, 4.0), sn], "n", +1,
+    trip_w, trip_l = VARIANT["trip_w"], VARIANT["trip_l"]
+    cols, _, _ = strip(x0 + 5.0 - trip_l, NMOS_TOP - trip_w, trip_w, [q, (n, trip_l), sn], "n", +1,
                        heads={0: x0 + 5.0})
-    stub(cols[0], NMOS_TOP - 0.1, track(q))
+    stub(cols[0], NMOS_TOP - 0.2, track(q))
     stub(x0 + 5.0, head, track(n))
     mnt_sn = cols[1]
     cols, _, _ = strip(x0 + 7.0, NMOS_TOP - 4.0, 4.0, [sn, (q_prev, 0.5), "vss"], "n", +1)
@@ -90,17 +102,20 @@ def stage(k, x0, n_cap_length):
     wire1(cols[1], VSS_RAIL + 0.4, NMOS_TOP - 0.1)
     rect("met1", mnt_sn - 0.145, 8.45, cols[0] + 0.145, 8.75)
     label(sn, "met1", (mnt_sn + cols[0]) / 2, 8.6)
-    cols, _, _ = strip(x0 + 10.5, NMOS_TOP - 0.42, 0.42, [n, (qb_prev, 4.0), "vss", (q, 2.0), qb],
-                       "n", +1, heads={0: x0 + 12.5, 1: x0 + 16.4})
+    reset_l = VARIANT["reset_l"]
+    shift = 4.0 - reset_l
+    reset_head = x0 + 10.95 + min(1.55, reset_l / 2)
+    cols, _, _ = strip(x0 + 10.5, NMOS_TOP - 0.42, 0.42, [n, (qb_prev, reset_l), "vss", (q, 2.0), qb],
+                       "n", +1, heads={0: reset_head, 1: x0 + 16.4 - shift})
     stub(cols[0], NMOS_TOP - 0.1, track(n))
-    stub(x0 + 12.5, head, track(qb_prev))
+    stub(reset_head, head, track(qb_prev))
     wire1(cols[1], VSS_RAIL + 0.4, NMOS_TOP - 0.1)
-    stub(x0 + 16.4, head, track(q))
+    stub(x0 + 16.4 - shift, head, track(q))
     stub(cols[2], NMOS_TOP - 0.1, track(qb))
 
     # PMOS, bottoms aligned over the channel
     head = PMOS_Y - 0.415
-    cols, _, _ = strip(x0 + 1.9, PMOS_Y, 2.0, [n, (q, 0.5), sp, (qb_prev, 0.5), "vdd"], "p", -1)
+    cols, _, _ = strip(x0 + 1.9, PMOS_Y, VARIANT["thyristor_w"], [n, (q, 0.5), sp, (qb_prev, 0.5), "vdd"], "p", -1)
     stub(cols[0], PMOS_Y + 0.1, track(n))
     stub(x0 + 2.6, head, track(q))
     stub(x0 + 3.55, head, track(qb_prev))
@@ -122,10 +137,16 @@ def stage(k, x0, n_cap_length):
     label(n, "met2", x0 + 11.0, N_Y)
 
     # capacitors, q on the left over the devices, n on the right
-    mim(x0 + 1.0, CAP_TOP - 17.4, 16.0, 16.0)
-    plate_to_vss(x0 + 0.7, x0 + 1.7, CAP_TOP - 17.7)
-    mim(x0 + 23.0, CAP_TOP - n_cap_length, 18.9, n_cap_length)
-    plate_to_vss(x0 + 40.5, x0 + 41.5, CAP_TOP - n_cap_length - 0.3)
+    # A smaller capacitor keeps its plate contact's corner: q's the right end of its bottom edge,
+    # n's the left end, lowered to the n track when the top edge would leave the three via3 outside.
+    q_cap = VARIANT["q_cap"]
+    q_x = x0 + 17.0 - q_cap
+    mim(q_x, CAP_TOP - 17.4, q_cap, q_cap)
+    plate_to_vss(q_x - 0.3, q_x + 0.7, CAP_TOP - 17.7)
+    n_cap_w = VARIANT["n_cap_w"]
+    n_y = CAP_TOP - n_cap_length if CAP_TOP - n_cap_length < N_Y else N_Y - 5.6
+    mim(x0 + 23.0, n_y, n_cap_w, n_cap_length)
+    plate_to_vss(x0 + 21.6 + n_cap_w, x0 + 22.6 + n_cap_w, n_y - 0.3)
 
     # top plates to their nets through a corridor between the capacitors
     for net, x_pad, x_plate in ((n, x0 + 18.75, x0 + 23.5), (q, x0 + 21.25, x0 + 16.5)):
@@ -245,6 +266,6 @@ def build():
 
 if __name__ == "__main__":
     build()
-    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ft_ring.gds"
+    target = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{VARIANT['cell']}.gds"
     os.makedirs(os.path.dirname(target), exist_ok=True)
     write(target)
