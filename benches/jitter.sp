@@ -63,11 +63,14 @@ echo "vn2 = $&v(xdut.xring_n2)"
 echo "vq0 = $&v(xdut.q0)"
 echo "vq1 = $&v(xdut.xring_q1)"
 
-noise v(xdut.xring_n2) iprobe dec 20 1 10meg
+* The last argument, points per summary, makes noise1 hold each device's own output noise as
+* well, which the post script splits by source.
+noise v(xdut.xring_n2) iprobe dec 20 1 10meg 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata jitter_leg.txt inoise_spectrum
+wrdata jitter_sources.txt all
 
 noise v(rcheck) icheck dec 5 10 1k
 setplot noise3

@@ -3,11 +3,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import noise_run
 from jitter_estimate import figure
-from signals import write_table
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "jitter_estimate.py"
-BOLTZMANN = 1.380649e-23
 
 
 def run_script(folder):
@@ -15,15 +14,9 @@ def run_script(folder):
                           capture_output=True, text=True)
 
 
-def write_run(folder, resistor_share, log=None):
-    kelvin = 300.15
-    rcheck = 0.737e6
-    frequency = [10 ** (index / 50) for index in range(351)]
-    write_table(folder / "jitter_leg.txt", ["frequency", "inoise_spectrum"], [frequency, [1e-13] * len(frequency)])
-    level = resistor_share * math.sqrt(4 * BOLTZMANN * kelvin * rcheck)
-    write_table(folder / "jitter_rcheck.txt", ["frequency", "onoise_spectrum"], [[10, 100], [level, level]])
-    (folder / "run.log").write_text(log if log is not None else
-                                    "ileg_na = 9.8\nrcheck_mohm = 0.737\nrref_mohm = 30.6\n")
+def write_run(folder, resistor_share, log=noise_run.LOG):
+    """White 1e-13 A/rtHz into the trigger node, all of it from the charging leg."""
+    noise_run.write_run(folder, {"leg": 1e-10}, resistor_share, log=log)
 
 
 def test_noisy_resistor_is_not_added(tmp_path):
