@@ -7,7 +7,7 @@ MODEL_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv model/ft_osc_model_r
 COUNTER_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv rtl/ft_wake_counter.sv tb/ft_wake_counter_tb.sv
 SEARCH_SOURCES := model/ft_trim_fit.sv model/ft_osc_model.sv rtl/ft_trim_search.sv tb/ft_trim_search_tb.sv
 
-.PHONY: all build typical counter_tb search_tb search_cosim code_step test signoff layout extract lef layout_png crossings flow search_flow trim_curve plots clean
+.PHONY: all build typical counter_tb search_tb search_cosim code_step test signoff layout extract lef layout_png crossings flow search_flow trim_curve power_budget plots clean
 
 all: build test
 
@@ -109,6 +109,16 @@ trim_curve: layout extract
 	{ echo "# transistor periods, extracted macro, from make trim_curve at commit $$(git describe --always --dirty)"; \
 	  head -n 1 $(word 1,$(TRIM_CURVE_TABLES)); tail -q -n +2 $(TRIM_CURVE_TABLES); } > build/trim_curve/trim_curve.csv
 	cp build/trim_curve/trim_curve.csv doc/data/trim_curve.csv
+
+# Power budget from the macro's loads against the power bench at tt, outside CI. The script sweeps
+# the devices on the switched nodes and reruns the power deck once with an ammeter in each
+# switching PMOS of the ring, on one core (about two minutes in all).
+POWER_RUN := build/power_budget/run
+power_budget: layout extract
+	mkdir -p build/power_budget
+	signoff sim $(CONFIG) power --corner tt -j 1 --out $(POWER_RUN)
+	$(PYTHON) scripts/power_budget.py --netlist build/pex/foyertimer.spice --power $(POWER_RUN)/spec/power/tt \
+	  --work build/power_budget/work | tee build/power_budget/budget.txt
 
 # Datasheet plots, which need matplotlib. CHAR_RUN holds the char folders of a sign-off run of
 # foyertimer.toml, and STARTUP_RUN a run of the startup bench at tt:

@@ -49,8 +49,11 @@ xloadblocks clkblocks 0 0 vload vload clkblocksb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(clk) v(clkblocks) v(vsup) i(vsup) i(vsupblocks) i(viref) i(vtrim) i(vring) i(vschmitt)
+save v(clk) v(clkblocks) v(q0) v(vsup) i(vsup) i(vsupblocks) i(viref) i(vtrim) i(vring) i(vschmitt)
 tran 20n 850u 0 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata power_blocks.txt v(clkblocks) v(q0) i(vring) i(vschmitt)
 let vmid = v(vsup)[0]/2
 
 * MACRO, THREE WHOLE PERIODS AFTER THE FIRST EDGE
