@@ -378,6 +378,41 @@ Macro (X)                  247.1     The blocks' sum lies within 0.13 % of it (o
                                      power_blocks, at most 1 %)
 =========================  ========  =====================================================
 
+The note Power budget of the ring and the restorer explains these figures from the loads of the
+macro's netlist, and lists the levers on q and qb at 8 and 32.768 kHz.
+
+Jitter by source
+~~~~~~~~~~~~~~~~
+
+The jitter bench's .noise run also writes each device's own output noise. Its post script refers
+each to the current into the charging trigger node, weights it with the estimate's window of one
+period and prints each source's share of the period jitter squared. The bias chain (ft_iref,
+ft_trim and the ring's mirror diode) is common to the three legs. The figures are from the jitter
+bench at tt on the extracted macro, on commit 94ef523 (``signoff sim signoff/foyertimer.toml
+jitter --corner tt``). The second column puts the same noise through the estimate with the
+variant's period (``--period-us 30.5176``), a first look at the variant before its own bench
+exists.
+
+=============================================  ==========  ==========
+Source, share of the jitter squared (%)        125 us      30.5176 us
+=============================================  ==========  ==========
+ft_trim mirror                                 53.99       36.15
+ft_iref                                        13.17       7.36
+Ring's mirror diode                            9.02        6.64
+Bias chain in all                              76.17       50.15
+Charging leg                                   17.00       35.54
+Reference resistor, 4kT/R added at the leg     6.82        14.28
+Rest of the charging stage, other devices      0.01        0.03
+Of all, from 1/f generators                    2.02        1.08
+Period jitter, rms (%)                         0.05656     0.07936
+=============================================  ==========  ==========
+
+The bias chain's noise falls off above 1 to 3 kHz behind the mirror gate lines, while the leg's is
+white at about 3.6e-14 A/rtHz, so a shorter window raises the jitter by 1.40 rather than by the
+square root of 4.096. The resistor's 4kT/R is added white, although in the circuit it passes the
+same gate lines, so its share at the shorter window is overstated. Note that the kit's model gives
+the leg about 0.64 of the full shot-noise density, the square root of 2 q Ileg, in this band.
+
 Pending and unmet
 -----------------
 

@@ -182,6 +182,9 @@ pictures of ft_ring and of the macro, and `make crossings` reruns the crossings 
 the trim search's flow by hand. `make search_tb` runs the trim search's bench around the model,
 `make search_cosim` the search on the macro at tt, and `make code_step` the code step bench at
 the three corners.
+`make power_budget` runs the power bench at tt and budgets the ring's and the restorer's power from
+the loads of the macro's netlist, with the levers on q and qb, outside CI (the note Power budget
+of the ring and the restorer).
 `make trim_curve` measures the period at nine trim codes at tt, ss_cold and ff_hot outside CI and
 writes `doc/data/trim_curve.csv`. `make plots` draws the datasheet's plots in doc/ from that file,
 the char records of a sign-off run (`CHAR_RUN`) and a run of the startup bench at tt
@@ -231,8 +234,10 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
                 post-processing, counter_tb.py and search_tb.py (the counter's and the trim
                 search's benches, through icarus_bench.py), flow_figures.py (the flow's
                 slacks and violations), step_study.py (the maximum-step study), trim_curve.py
-                (periods at nine codes), search_cosim.py (the trim search on the macro) and
-                code_step.py (periods after the largest code step)
+                (periods at nine codes), search_cosim.py (the trim search on the macro),
+                code_step.py (periods after the largest code step), power_budget.py (the
+                power budget from the macro's loads) and spice_netlist.py (the netlist reader
+                that it and the jitter split share)
     model/      ft_osc_model.sv, the timed oscillator model, and ft_trim_fit.sv, the trim fit and
                 code choice, each with the runner that char.py calls in Icarus
     rtl/        ft_wake_counter.sv, the wake counter, and ft_trim_search.sv, the trim search
@@ -243,5 +248,5 @@ voltage-dependent res_xhigh_po body out of false operating points) and Gear inte
     signoff/    configurations, the locked limits copy, pending
     tests/      pytest tests, their inputs in tests/cases, planted faults in tests/faults
     doc/        datasheet, design review, design failures, layout, crossings, logic flow,
-                maximum step study; the datasheet's plots, their scripts in doc/plots and their
-                measured data in doc/data
+                maximum step study, power budget; the datasheet's plots, their scripts in
+                doc/plots and their measured data in doc/data
