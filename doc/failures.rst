@@ -367,3 +367,37 @@ Settling judged period by period
 Code step window at ss_cold
    The first code_step window of 3.3 ms held 14 whole periods after the step at ss_cold, where
    code 0 runs at about 215 us, and the bench needs 15. The window is now 3.8 ms.
+
+foyertimer_32k
+--------------
+
+Figures in this section are from ft_ring_32k alone at 9.8 nA into the Schmitt trigger (the
+ring_period bench on its schematic), unless a note names the macro's extraction.
+
+Charge from the reset NMOS
+   With C_N, C_Q and the trip device scaled and the 8 kHz ring's other devices kept, the ring ran
+   at -3.7 %/V between 1.62 and 1.98 V at tt. The L 4 reset NMOS on n releases its channel
+   charge into n when its gate falls, which pulled n about 45 mV below ground at the start of
+   each ramp and took about 1.1 us of the 10 us stage to recover. That charge grows with VDD and
+   does not scale with C_N. The reset NMOS is L 1 (+0.86 %/V), and the thyristor PMOS and its
+   cut-off are W 4 for a faster snap (+0.29 %/V).
+
+Step error at a 30 us period
+   The osc bench at reltol 1e-4 with a 50 ns maximum step gave single periods that scattered by
+   0.16 % rms on the macro's extraction, and 0.025 % at 25 ns. At reltol 1e-5 and 100 ns they
+   scatter by 0.004 % for the same run time as the 25 ns run, and the mean moves by 0.09 %. The
+   variant's period benches (osc, startup, reach) run at reltol 1e-5.
+
+Untrimmed frequency on the first extraction
+   With C_N 8.6 by 8.25 um and C_Q 7.3 um the macro ran at 31.81 kHz at code 28 on its extraction
+   at tt, 2.9 % below 32.768 kHz, because the unscaled routes and junctions on n and q are a
+   larger share than in the 8 kHz macro (the ring alone ran 8.4 % below its schematic, against
+   3.1 % for the 8 kHz ring). Both capacitors were reduced by 4.3 % in area, to C_N 8.4 by
+   8.07 um (7.718 um for stage 0) and C_Q 7.14 um, which gives 32.63 kHz.
+
+Drawing slips in ft_ring_32k
+   The shorter trip device first kept the 8 kHz device's left edge, which put its gate pad's
+   stub beside the thyristor PMOS's gate stub (met1 spacing). It is now placed by its right edge,
+   where the 8 kHz one ends. Its q contact column then ended 0.055 um below the stub to the q
+   track, so the stub starts 0.1 um lower. The shorter reset NMOS kept the 8 kHz gate pad
+   position, off its gate (licon overlap).
