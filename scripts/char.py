@@ -248,8 +248,9 @@ class Bench:
 * Trapezoidal integration rings on the held trigger nodes and moves the trip by microseconds,
 * so these runs use Gear. A tighter reltol keeps the period repeatable to about 0.02 %.
 * Dynamic gmin stepping once found an operating point with va and pd below ground at 1.62 V and
-* 70 C, so the operating point is found by source stepping.
-.options method=gear reltol=1e-4 gminsteps=0
+* 70 C, so the operating point is found by source stepping alone, which follows the solution up
+* from every supply at zero.
+.options method=gear reltol=1e-4 gminsteps=0 noopiter
 
 * SUPPLY, TRIM AND LOAD
 Vdd vsup 0 {vdd}

@@ -153,8 +153,8 @@ def deck(header, netlist, program, vdd, temp, factor, stop_us):
 
 {char.overrides(vdd, temp, factor)}
 * SOLVER
-* As in char: Gear, and an operating point by source stepping.
-.options method=gear reltol=1e-4 gminsteps=0
+* As in char: Gear, and an operating point by source stepping alone.
+.options method=gear reltol=1e-4 gminsteps=0 noopiter
 
 * MACRO AND LOAD
 Vdd vsup 0 {vdd}
