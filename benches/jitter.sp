@@ -13,6 +13,12 @@ rtrim5 trim5 0 1k
 xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer
 xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
 
+* OPERATING POINT
+* By source stepping alone, which follows the solution up from every supply at zero. Gmin stepping
+* has ended with the res_xhigh_po bodies at megavolts, and a first Newton solve at full supply
+* has no such path to follow.
+.options gminsteps=0 noopiter
+
 * CHARGING STAGE HELD AT HALF ITS TRIP
 * Stage 2 charges while stage 0 is on and stage 1 is in reset. A noiseless 1 kOhm to 0.2 V holds
 * n2 in that state for the operating point, and the probe refers every noise to a current into n2.
