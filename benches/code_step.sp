@@ -26,6 +26,12 @@ rtrimdown5 codedown trimdown5 1k
 xdown vdd 0 trimdown0 trimdown1 trimdown2 trimdown3 trimdown4 trimdown5 clkdown foyertimer
 xloaddown clkdown 0 0 vdd vdd clkdownb sky130_fd_sc_hd__inv_1
 
+* OPERATING POINT
+* By source stepping alone, which follows the solution up from every supply at zero. Gmin stepping
+* has ended with the res_xhigh_po bodies at megavolts, and a first Newton solve at full supply
+* has no such path to follow.
+.options gminsteps=0 noopiter
+
 * START STATE, STAGE 0 ON, BIAS SETTLED AT THE FIRST CODE
 .ic v(xup.xring_n0)={vdd} v(xup.q0)=0 v(xup.xring_qb0)={vdd}
 .ic v(xup.xring_n1)=0 v(xup.xring_q1)={vdd} v(xup.xring_qb1)=0

@@ -14,6 +14,12 @@ rtrim5 trim5 0 1k
 Vdd vsup 0 {vdd}
 Rsup vsup vdd 10
 
+* OPERATING POINT
+* By source stepping alone, which follows the solution up from every supply at zero. Gmin stepping
+* has ended with the res_xhigh_po bodies at megavolts, and a first Newton solve at full supply
+* has no such path to follow.
+.options gminsteps=0 noopiter
+
 * INJECTION AT THE NG END OF XRG
 * Every loop of the core passes through xrg, and nb and ng are both high-impedance nodes, so
 * neither injection alone reads the loop gain. A current source across xrg is the Norton form

@@ -39,6 +39,12 @@ xring vdd_ring 0 ringin q0 ft_ring
 xschmitt vdd_schmitt 0 q0 clkblocks ft_schmitt
 xloadblocks clkblocks 0 0 vload vload clkblocksb sky130_fd_sc_hd__inv_1
 
+* OPERATING POINT
+* By source stepping alone, which follows the solution up from every supply at zero. Gmin stepping
+* has ended with the res_xhigh_po bodies at megavolts, and a first Newton solve at full supply
+* has no such path to follow.
+.options gminsteps=0 noopiter
+
 * START STATE, STAGE 0 ON IN BOTH
 .ic v(xdut.xring_n0)={vdd} v(xdut.q0)=0 v(xdut.xring_qb0)={vdd}
 .ic v(xdut.xring_n1)=0 v(xdut.xring_q1)={vdd} v(xdut.xring_qb1)=0

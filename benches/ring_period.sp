@@ -16,6 +16,9 @@ xdut vdd 0 iin q0 ft_ring
 xschmitt vdd 0 q0 clk ft_schmitt
 xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
 
+* OPERATING POINT, BY SOURCE STEPPING FROM ZERO SUPPLY
+.options gminsteps=0 noopiter
+
 * START STATE, STAGE 0 ON
 .ic v(xdut.n0)={vdd} v(q0)=0 v(xdut.qb0)={vdd}
 .ic v(xdut.n1)=0 v(xdut.q1)={vdd} v(xdut.qb1)=0

@@ -14,6 +14,9 @@ rramp ramp in 100k
 xdut vdd 0 in out ft_schmitt
 xload out 0 0 vload vload outb sky130_fd_sc_hd__inv_1
 
+* OPERATING POINT, BY SOURCE STEPPING FROM ZERO SUPPLY
+.options gminsteps=0 noopiter
+
 .control
 set num_threads=1
 save v(in) v(out) v(vsup)

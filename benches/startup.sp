@@ -27,6 +27,12 @@ xloadref clkref 0 0 vsupref vsupref clkrefb sky130_fd_sc_hd__inv_1
 .ic v(xref.xring_n1)=0 v(xref.xring_q1)={vdd} v(xref.xring_qb1)=0
 .ic v(xref.xring_n2)=0 v(xref.xring_q2)={vdd} v(xref.xring_qb2)=0
 
+* OPERATING POINT
+* By source stepping alone, which follows the solution up from every supply at zero. Gmin stepping
+* has ended with the res_xhigh_po bodies at megavolts, and a first Newton solve at full supply
+* has no such path to follow.
+.options gminsteps=0 noopiter
+
 .control
 set num_threads=1
 * xdut.iref, the ft_trim input's gate line, is written for the start-up plot alone.

@@ -15,6 +15,9 @@ vsense_in src iin 0
 vdiode vdd tout 0.8
 vsense_out tout iout 0
 
+* OPERATING POINT, BY SOURCE STEPPING FROM ZERO SUPPLY
+.options gminsteps=0 noopiter
+
 * TRIM CODE
 * Every pin has 1 kOhm to one rail and 1 TOhm to the other. A .param is fixed when the deck is
 * read, so the control block swaps the two values with alterparam and reset.

@@ -11,6 +11,9 @@ rtrim3 trim3 vdd 1k
 rtrim4 trim4 vdd 1k
 rtrim5 trim5 0 1k
 
+* OPERATING POINT, BY SOURCE STEPPING FROM ZERO SUPPLY
+.options gminsteps=0 noopiter
+
 .control
 set num_threads=1
 op

@@ -9,6 +9,9 @@ Vload iref 0 0.3
 Vforce xdut.va 0 0.2
 Vgate xdut.ng 0 0
 
+* OPERATING POINT, BY SOURCE STEPPING FROM ZERO SUPPLY
+.options gminsteps=0 noopiter
+
 .control
 set num_threads=1
 op

@@ -211,7 +211,11 @@ units.
 
 The simulator settings in the configurations apply to every run: gmin 1e-15 (the default 1e-12 S
 across each junction is a leak of the order of the signal at 10 nA), rshunt 1e12 (keeps the kit's
-voltage-dependent res_xhigh_po body out of false operating points) and Gear integration.
+voltage-dependent res_xhigh_po body out of false operating points) and Gear integration. rshunt
+does not remove every false point, so each deck that starts from an operating point finds it by
+source stepping alone (`.options gminsteps=0 noopiter`), which follows the solution up from every
+supply at zero. iref_start and iref_current start from their zero-current state with `uic` and
+solve none.
 
 ## Files
 
