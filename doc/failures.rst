@@ -352,6 +352,29 @@ Trim coverage at the passive crossings, on the macro
    and 17.295 um for stage 0, which gives reaches of 2.07 % and 2.00 %
    (``signoff sim signoff/crossings.toml reach --corner ss_rc_low,ff_rc_high``).
 
+False operating point in a mismatch sample
+   ``signoff sim signoff/foyertimer.toml osc --corner tt --samples 300`` gave a frequency sigma
+   of 0.60 % over 299 samples. Sample 197 ran for 21 minutes, against about 20 s for the others,
+   and gave no clock edge. Its operating point, found by dynamic gmin stepping, had the
+   res_xhigh_po bodies of the reference resistor at 0.76 to 106 MV, va at -0.91 V and pd at
+   -0.78 V, and drew 48 uA. rshunt does not remove that solution, and ft_iref's own extraction
+   into ft_trim showed the same at one seed in 400. Every deck that starts from an operating
+   point, char's and the trim search's included, now sets ``gminsteps=0 noopiter``, so ngspice
+   finds it by source stepping alone, following the solution up from every supply at zero, and
+   never solves at full supply from a guess. iref_start and iref_current start with ``uic`` and
+   solve none. ``tests/test_operating_point.py`` fails on any other deck under benches without
+   the line.
+
+   Run as operating points alone, the 300 samples gave the false point at sample 197 alone under
+   gmin stepping, and va from 0.313 to 0.317 V at all 300 by source stepping. Sample 197 then
+   gave 8.077 kHz in 14 s. The 30 samples of freq_sigma gave 0.596 % against 0.595 %, each within
+   0.05 % of its earlier frequency. At tt, osc moved from 8.0195 to 8.0190 kHz, power from 247.09
+   to 247.00 nW, and char's periods by up to 0.022 % (supply_sens 0.82 against 0.77 %/V,
+   model_trim 0.049 against 0.020 %). These moves are no larger than the runs' own repeatability
+   at reltol 1e-4. The earlier power deck, still by gmin stepping but with gminfactor 5 or 3, gave
+   247.00 and 247.05 nW, and char's runs at 1.62 and 1.98 V, whose operating points came by
+   source stepping before as well, moved by up to 0.016 % with their windows.
+
 Trim search
 -----------
 
