@@ -21,21 +21,25 @@ xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
 .ic v(xdut.xring_n1)=0 v(xdut.xring_q1)={vdd} v(xdut.xring_qb1)=0
 .ic v(xdut.xring_n2)=0 v(xdut.xring_q2)={vdd} v(xdut.xring_qb2)=0
 
-* The window is the 8 kHz macro's in absolute time, because the bias lines settle alike in both.
-* Ten periods average the edge times' step error, which a 30 us period feels four times as
-* much as a 125 us one.
+* OPERATING POINT, BY SOURCE STEPPING FROM ZERO SUPPLY
+.options gminsteps=0 noopiter
+
+* A 30 us period feels the step error four times as much as a 125 us one, so the run is held to
+* reltol 1e-5, at which single periods scatter by under 0.01 %.
+.options reltol=1e-5
+
 .control
 set num_threads=1
 save v(clk) v(vsup) i(vsup)
-tran 5n 520u 0 0.025u
+tran 5n 260u 0 0.1u
 let vmid = v(vsup)[0]/2
 let vlow = v(vsup)[0]*0.1
 let vhigh = v(vsup)[0]*0.9
 
-* PERIOD OVER TEN WHOLE PERIODS AFTER THE FIRST EDGE
+* PERIOD OVER FOUR WHOLE PERIODS AFTER THE FIRST EDGE
 meas tran tstart when v(clk)=$&vmid rise=2
-meas tran tstop when v(clk)=$&vmid rise=12
-let period = (tstop - tstart)/10
+meas tran tstop when v(clk)=$&vmid rise=6
+let period = (tstop - tstart)/4
 let freq_khz = 1e-3/period
 echo "freq_khz = $&freq_khz"
 

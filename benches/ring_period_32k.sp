@@ -21,6 +21,9 @@ xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
 .ic v(xdut.n1)=0 v(xdut.q1)={vdd} v(xdut.qb1)=0
 .ic v(xdut.n2)=0 v(xdut.q2)={vdd} v(xdut.qb2)=0
 
+* OPERATING POINT, BY SOURCE STEPPING FROM ZERO SUPPLY
+.options gminsteps=0 noopiter
+
 .control
 set num_threads=1
 save v(clk) v(vsup)
