@@ -6,7 +6,8 @@ package ft_trim_fit;
   localparam real RATIO_BASE = 0.70;     // mirror ratio at code 0
   localparam real RATIO_STEP = 0.01;     // ratio per code
   localparam int  REFIT_HALF = 4;        // second fit at code -/+ 4
-  localparam real TARGET_PERIOD_US = 125.0;
+  localparam real TARGET_PERIOD_US = 125.0;              // foyertimer, 8 kHz
+  localparam real TARGET_PERIOD_32K_US = 1.0e3 / 32.768;   // foyertimer_32k, 30.5176 us
 
   function automatic real ratio(input int code);
     return RATIO_BASE + RATIO_STEP * code;

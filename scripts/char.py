@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import concurrent.futures
 import json
 import os
@@ -31,9 +32,10 @@ TARGET_KHZ = 8.0
 CODES = (0, 63)
 
 # TRANSIENT WINDOW
-# Before any period is known, the window assumes 8 kHz at code 28 and a period up to 1.6 times longer.
+# Before any period is known, the window assumes the target at code 28 (r = 0.98) and a period up
+# to 1.6 times longer.
 MEASURED_PERIODS = 2
-FIRST_GUESS_US = 125.0 * 0.98
+FIRST_GUESS_RATIO = 0.98
 FIRST_MARGIN = 1.6
 FIT_MARGIN = 1.15           # c -/+ 4 against the first fit
 SPREAD_MARGIN = 1.25        # supply and temperature against 1.8 V, 27 C
@@ -42,7 +44,8 @@ ICARUS_TIMEOUT_S = 60
 
 # One maximum step for every period run, so that the fit points carry the same step error.
 # The period moves 0.2 % between 200 and 25 ns, and halving 25 ns moves it by 0.004 %
-# (doc, Maximum time step of the period runs).
+# (doc, Maximum time step of the period runs). At another target the step keeps its share of the
+# period.
 PERIOD_STEP_US = 0.025
 
 # START STATE
@@ -90,9 +93,9 @@ def ratio(code):
     return 0.70 + 0.01 * code
 
 
-def first_window_us(code):
+def first_window_us(code, target_us=1000.0 / TARGET_KHZ):
     """Transient window for a period not yet known, from the first guess at this code."""
-    return FIRST_GUESS_US / ratio(code) * FIRST_MARGIN
+    return target_us * FIRST_GUESS_RATIO / ratio(code) * FIRST_MARGIN
 
 
 def node(name):
@@ -131,7 +134,7 @@ def subcircuit_lines(text, cell):
     return body
 
 
-def find_devices(lines, model, gate, channel):
+def find_devices(lines, model, gate, channel, macro=MACRO_CELL):
     """Names of the kit MOSFETs of one model with this gate and drain and source on channel."""
     found = []
     for line in lines:
@@ -150,14 +153,14 @@ def find_devices(lines, model, gate, channel):
                 raise CharError(f"{words[0]} carries {key}={parameters[key]}, which the probe would not count")
         found.append(words[0])
     if not found:
-        raise CharError(f"no {model} with gate {gate} between {' and '.join(sorted(channel))} in {MACRO_CELL}")
+        raise CharError(f"no {model} with gate {gate} between {' and '.join(sorted(channel))} in {macro}")
     return found
 
 
-def ring_probes(netlist_text):
+def ring_probes(netlist_text, macro=MACRO_CELL):
     """Current probes of the leaking PMOS and of the leg's reset NMOS, parallel devices listed apart."""
-    lines = subcircuit_lines(netlist_text, MACRO_CELL)
-    return {role: [f"@m.xdut.{name}.m{path['model']}[id]" for name in find_devices(lines, **path)]
+    lines = subcircuit_lines(netlist_text, macro)
+    return {role: [f"@m.xdut.{name}.m{path['model']}[id]" for name in find_devices(lines, **path, macro=macro)]
             for role, path in (("leak", LEAK_PATH), ("leg", LEG_PATH))}
 
 
@@ -214,7 +217,7 @@ def check_cell_library(header, environment):
 
 # DECKS
 class Bench:
-    def __init__(self, environment):
+    def __init__(self, environment, macro=MACRO_CELL, target_khz=TARGET_KHZ):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_RES")
                    if not environment.get(name)]
         if missing:
@@ -234,6 +237,14 @@ class Bench:
         if not jobs.isdigit() or int(jobs) < 1:
             raise CharError(f"CHAR_JOBS must be a positive count, not '{jobs}'")
         self.jobs = int(jobs)
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", macro, re.I):
+            raise CharError(f"'{macro}' is not a cell name")
+        if not 1.0 <= target_khz <= 100.0:
+            raise CharError(f"target {target_khz} kHz is out of range")
+        self.macro = macro
+        self.target_khz = target_khz
+        self.target_us = 1000.0 / target_khz
+        self.step_us = PERIOD_STEP_US * self.target_us / (1000.0 / TARGET_KHZ)
         self.periods = {}
 
     def preamble(self, title, code, vdd, temp):
@@ -255,7 +266,7 @@ class Bench:
 Vdd vsup 0 {vdd}
 Rsupply vsup vdd 10
 {trims}
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk {self.macro}
 xload clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__inv_1
 """
 
@@ -324,11 +335,12 @@ print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
             raise CharError(f"{error}; see {log}") from None
         return text
 
-    def period(self, code, vdd, temp, estimate_us, step_us=PERIOD_STEP_US):
-        key = (code, vdd, temp) if step_us == PERIOD_STEP_US else (code, vdd, temp, step_us)
+    def period(self, code, vdd, temp, estimate_us, step_us=None):
+        step_us = step_us or self.step_us
+        key = (code, vdd, temp) if step_us == self.step_us else (code, vdd, temp, step_us)
         if key not in self.periods:
             name = f"period_c{code}_{vdd:.2f}v_{temp}c".replace(".", "p")
-            if step_us != PERIOD_STEP_US:
+            if step_us != self.step_us:
                 name += f"_{step_us * 1e3:g}ns".replace(".", "p")
             window = (MEASURED_PERIODS + 1.3) * estimate_us
             self.simulate(name, self.period_deck(name, code, vdd, temp, window, step_us), vdd, temp)
@@ -349,7 +361,7 @@ print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
 
     def leak_pct(self, code):
         name = f"leak_c{code}"
-        probes = ring_probes(self.netlist.read_text(errors="replace"))
+        probes = ring_probes(self.netlist.read_text(errors="replace"), self.macro)
         deck = self.leak_deck(name, code, LEAK_VDD, LEAK_TEMP, probes["leak"] + probes["leg"])
         text = self.simulate(name, deck, LEAK_VDD, LEAK_TEMP)
         leak = read_currents(text, probes["leak"], name)
@@ -365,7 +377,7 @@ print @rcheck_xhigh[resistance] @rcheck_vdd[resistance]
         self.model_program = compile_program(self.folder / "ft_osc_model.vvp", "ft_osc_model_run", MODEL_SOURCES)
 
     def fit(self, code_a, period_a, code_b, period_b):
-        return run_fit(self.fit_program, code_a, period_a, code_b, period_b, self.folder)
+        return run_fit(self.fit_program, code_a, period_a, code_b, period_b, self.folder, self.target_us)
 
     def model(self, parameters, code, vdd, temp):
         return run_model(self.model_program, parameters, code, vdd, temp, self.folder)
@@ -393,8 +405,10 @@ def run_icarus(program, arguments, folder, name, what):
     return dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
 
 
-def run_fit(program, code_a, period_a, code_b, period_b, folder):
+def run_fit(program, code_a, period_a, code_b, period_b, folder, target_us=None):
     arguments = [f"+code_a={code_a}", f"+period_a_us={period_a!r}", f"+code_b={code_b}", f"+period_b_us={period_b!r}"]
+    if target_us is not None:
+        arguments.append(f"+target_us={float(target_us)!r}")
     found = run_icarus(program, arguments, folder, f"fit_c{code_a}_c{code_b}", "the trim fit")
     try:
         return {"t0_us": float(found["t0_us"]), "k_us": float(found["k_us"]), "code": int(found["code"]),
@@ -404,10 +418,11 @@ def run_fit(program, code_a, period_a, code_b, period_b, folder):
 
 
 # MODEL
-def model_parameters(low, high, refit, period):
+def model_parameters(low, high, refit, period, target_us=1000.0 / TARGET_KHZ):
     """Plusargs of ft_osc_model from the second fit's periods and the chosen code's spread."""
     nominal = (NOMINAL_VDD, NOMINAL_TEMP)
-    return {"code_low": low, "period_low_us": refit[0], "code_high": high, "period_high_us": refit[1],
+    return {"target_us": float(target_us),
+            "code_low": low, "period_low_us": refit[0], "code_high": high, "period_high_us": refit[1],
             "supply_per_v": measure.supply_per_v(period, SUPPLIES[0], SUPPLIES[-1], nominal),
             "cold_per_k": measure.temp_per_k(period, TEMPERATURES[0], nominal),
             "hot_per_k": measure.temp_per_k(period, TEMPERATURES[-1], nominal)}
@@ -457,11 +472,11 @@ def model_errors(bench, parameters, code, spread, ends, fit_codes):
 
 def characterise(bench):
     bench.compile_fit()
-    target_us = 1000.0 / TARGET_KHZ
+    target_us = bench.target_us
     nominal = (NOMINAL_VDD, NOMINAL_TEMP)
 
     # END CODES AND FIRST FIT
-    ends = bench.periods_at([(code, *nominal, first_window_us(code)) for code in CODES])
+    ends = bench.periods_at([(code, *nominal, first_window_us(code, target_us)) for code in CODES])
     first = bench.fit(CODES[0], ends[0], CODES[1], ends[1])
     say(f"first fit: T0 {first['t0_us']:.4f} us, K {first['k_us']:.4f} us, code {first['code']}")
 
@@ -485,7 +500,7 @@ def characterise(bench):
     frequency = {point: 1000.0 / period for point, period in period_at_code.items()}
 
     # MODEL AGAINST TRANSISTORS
-    parameters = model_parameters(low, high, refit, period_at_code)
+    parameters = model_parameters(low, high, refit, period_at_code, target_us)
     errors, model_record = model_errors(bench, parameters, code, period_at_code, ends, (low, high))
 
     figures = {
@@ -493,8 +508,8 @@ def characterise(bench):
         "trim_code": code,
         "supply_pct_per_v": measure.supply_slope_pct_per_v(frequency, SUPPLIES, NOMINAL_VDD, TEMPERATURES),
         "temp_dev_pct": measure.temp_dev_pct(frequency, nominal),
-        "reach_low_pct": measure.reach_low_pct(1000.0 / ends[0], TARGET_KHZ),
-        "reach_high_pct": measure.reach_high_pct(1000.0 / ends[1], TARGET_KHZ),
+        "reach_low_pct": measure.reach_low_pct(1000.0 / ends[0], bench.target_khz),
+        "reach_high_pct": measure.reach_high_pct(1000.0 / ends[1], bench.target_khz),
         "leak_pct": leak_pct,
         "model_err_trim_pct": abs(errors["trim point"]),
         "model_err_max_pct": measure.largest_error_pct(errors["judged"]),
@@ -508,6 +523,7 @@ def characterise(bench):
     figures["k_us"] = second["k_us"]
 
     record = {"figures": figures, "first_fit": first, "second_fit": second, "target_us": target_us,
+              "macro": bench.macro,
               "model": {"parameters": parameters, "points": model_record},
               "periods_us": [{"code": key[0], "vdd": key[1], "temp": key[2], "period_us": value}
                              for key, value in sorted(bench.periods.items())]}
@@ -515,10 +531,14 @@ def characterise(bench):
     return figures
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Characterises the macro and its model at one corner.")
+    parser.add_argument("--macro", default=MACRO_CELL, help="cell name of the macro")
+    parser.add_argument("--target-khz", type=float, default=TARGET_KHZ, help="frequency that the trim aims at")
+    options = parser.parse_args(arguments)
     started = time.monotonic()
     try:
-        bench = Bench(os.environ)
+        bench = Bench(os.environ, options.macro, options.target_khz)
         figures = characterise(bench)
     except (CharError, measure.MeasureError) as error:
         say(f"failed: {error}")

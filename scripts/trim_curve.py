@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import csv
 import os
 import sys
@@ -19,7 +20,7 @@ COLUMNS = ("corner", "code", "vdd", "temp", "period_us")
 def measure_curve(bench):
     vdd, temp = char.NOMINAL_VDD, char.NOMINAL_TEMP
     # char's window for its end codes, so codes 0 and 63 repeat char's runs exactly
-    points = [(code, vdd, temp, char.first_window_us(code)) for code in CODES]
+    points = [(code, vdd, temp, char.first_window_us(code, bench.target_us)) for code in CODES]
     return dict(zip(CODES, bench.periods_at(points)))
 
 
@@ -36,12 +37,16 @@ def say(text):
     sys.stderr.write("trim_curve: " + text.replace("=", ":") + "\n")
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Transistor periods at the curve's codes, 1.8 V and 27 C.")
+    parser.add_argument("--macro", default=char.MACRO_CELL, help="cell name of the macro")
+    parser.add_argument("--target-khz", type=float, default=char.TARGET_KHZ, help="frequency that the trim aims at")
+    options = parser.parse_args(arguments)
     corner = os.environ.get("SIGNOFF_CORNER")
     try:
         if not corner:
             raise char.CharError("environment lacks SIGNOFF_CORNER")
-        bench = char.Bench(os.environ)
+        bench = char.Bench(os.environ, options.macro, options.target_khz)
         periods = measure_curve(bench)
         write_table(bench.folder / TABLE, corner, periods)
     except (char.CharError, measure.MeasureError) as error:

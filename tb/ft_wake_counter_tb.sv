@@ -24,7 +24,7 @@ module ft_wake_counter_tb;
   // MODEL AND COUNTER
   real        vdd = 1.8;
   real        temp = 27.0;
-  logic [5:0] trim = 6'd0;   // the model's own code once its fit has run
+  logic [5:0] trim = 'x;     // the model's own code once its fit has run
   logic       clk;
   int         code;
 
@@ -37,7 +37,8 @@ module ft_wake_counter_tb;
 
   ft_osc_model oscillator (.vdd(vdd), .temp(temp), .trim(trim), .clk(clk), .code(code));
 
-  always @(code) trim = 6'(code);
+  // The code is set once, so that the model starts settled at it rather than stepping to it.
+  initial #1 trim = 6'(code);
 
   ft_wake_counter dut (
     .clk(clk), .rst_n(rst_n), .en(en), .interval(interval), .irq_clr(irq_clr),
@@ -347,6 +348,76 @@ module ft_wake_counter_tb;
     sampled = edge_number != edges_before;
   endtask
 
+  // 32.768 KHZ
+  // A second counter on a model of foyertimer_32k runs its longest interval twice: 65536 periods,
+  // 2 s at 32.768 kHz. Its model has the 8 kHz model's characterisation scaled to the target.
+  localparam real WAKE_32K_NS    = 2.0e9;
+  localparam real WAKE_TOLERANCE = 0.01;       // search_freq's 1 % after trim
+
+  logic [5:0]  trim_32k = 'x;
+  logic        clk_32k;
+  int          code_32k;
+  logic        rst_32k_n = 1'b1;
+  logic        en_32k = 1'b0;
+  logic        irq_clr_32k = 1'b0;
+  logic        running_32k, irq_32k, irq_ack_32k, overrun_32k;
+  logic [15:0] count_gray_32k, gray_before_32k;
+  int          edges_32k = 0;
+  bit          done_32k = 1'b0;
+
+  ft_osc_model #(.TARGET_PERIOD_US(ft_trim_fit::TARGET_PERIOD_32K_US)) oscillator_32k (
+    .vdd(vdd), .temp(temp), .trim(trim_32k), .clk(clk_32k), .code(code_32k)
+  );
+
+  initial #1 trim_32k = 6'(code_32k);
+
+  ft_wake_counter counter_32k (
+    .clk(clk_32k), .rst_n(rst_32k_n), .en(en_32k), .interval(16'd65535), .irq_clr(irq_clr_32k),
+    .running(running_32k), .irq(irq_32k), .irq_ack(irq_ack_32k), .overrun(overrun_32k), .count_gray(count_gray_32k)
+  );
+
+  always @(posedge clk_32k) edges_32k++;
+  always @(negedge clk_32k) gray_before_32k = count_gray_32k;
+
+  initial begin : wake_32k
+    int      edge_from;
+    realtime time_from;
+    repeat (3) @(posedge clk_32k);
+    rst_32k_n = 1'b0;
+    #100;
+    check_true({running_32k, irq_32k, irq_ack_32k, overrun_32k, count_gray_32k} === '0,
+               "32.768 kHz counter: outputs after reset are not all low");
+    rst_32k_n = 1'b1;
+    repeat (3) @(posedge clk_32k);
+    #1000;
+    en_32k = 1'b1;
+    wait (running_32k === 1'b1);
+    edge_from = edges_32k;
+    time_from = $realtime;
+    repeat (2) begin
+      wait (irq_32k === 1'b1);
+      check_true(edges_32k - edge_from == 65536,
+                 $sformatf("32.768 kHz counter: wake-up %0d periods after the last, not 65536", edges_32k - edge_from));
+      check_true(($realtime - time_from) / WAKE_32K_NS - 1.0 <= WAKE_TOLERANCE
+                 && 1.0 - ($realtime - time_from) / WAKE_32K_NS <= WAKE_TOLERANCE,
+                 $sformatf("32.768 kHz counter: wake-up %0.4f s after the last at code %0d", ($realtime - time_from) / 1.0e9,
+                           code_32k));
+      check_value("32.768 kHz counter: count_gray before the wake-up", gray_before_32k, gray(65535));
+      check_true(overrun_32k === 1'b0, "32.768 kHz counter: overrun at a wake-up");
+      edge_from = edges_32k;
+      time_from = $realtime;
+      #1000;
+      irq_clr_32k = 1'b1;
+      wait (irq_ack_32k === 1'b1);
+      check_true(irq_32k === 1'b0, "32.768 kHz counter: irq still set at irq_ack");
+      #1000;
+      irq_clr_32k = 1'b0;
+      wait (irq_ack_32k === 1'b0);
+    end
+    $display("32.768 kHz counter: model code %0d, %0d periods in all", code_32k, edges_32k);
+    done_32k = 1'b1;
+  end
+
   // SEQUENCE
   realtime period_start;
   logic [19:0] unknown_seen;
@@ -526,6 +597,7 @@ module ft_wake_counter_tb;
     repeat (6) @(posedge clk);
 
     // Coverage of the bench
+    wait (done_32k);
     check_true(clears_on_wakeup >= 1, $sformatf("%0d clears of a set irq on a wake-up edge", clears_on_wakeup));
     check_true(clears_on_wakeup_with_overrun >= 1,
                $sformatf("%0d clears of an overrun on a wake-up edge", clears_on_wakeup_with_overrun));

@@ -356,3 +356,63 @@ def test_step_study_fails_without_its_environment():
                           env=keep, cwd=ROOT, timeout=60)
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
+
+
+# MACRO AND TARGET
+def bench_for(folder, *settings):
+    header = folder / "header.spice"
+    header.write_text(f'.include "{kit.cell_library()}"\n')
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(folder),
+                   "SIGNOFF_RES": "typ", "PDK_ROOT": str(kit.pdk_root())}
+    return char.Bench(environment, *settings)
+
+
+def test_bench_takes_the_macro_and_its_target(tmp_path):
+    eight = bench_for(tmp_path)
+    assert (eight.macro, eight.target_us, eight.step_us) == ("foyertimer", pytest.approx(125.0), pytest.approx(0.025))
+    variant = bench_for(tmp_path, "foyertimer_32k", 32.768)
+    assert variant.target_us == pytest.approx(30.5176, rel=1e-5)
+    assert variant.step_us == pytest.approx(0.025 * 30.5176 / 125.0, rel=1e-5)
+    deck = variant.period_deck("p", 28, 1.8, 27, 80.0, variant.step_us)
+    assert "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer_32k\n" in deck
+    assert "clk foyertimer\n" in eight.period_deck("p", 28, 1.8, 27, 300.0, eight.step_us)
+
+
+def test_first_window_follows_the_target():
+    assert char.first_window_us(0) == pytest.approx(125.0 * 0.98 / 0.70 * 1.6)
+    assert char.first_window_us(63, 1e3 / 32.768) == pytest.approx(1e3 / 32.768 * 0.98 / 1.33 * 1.6)
+
+
+@pytest.mark.parametrize("settings, message", [(("foyer timer", 8.0), "not a cell name"),
+                                               (("foyertimer_32k", 0.0), "out of range"),
+                                               (("foyertimer_32k", 327.68), "out of range")])
+def test_bench_refuses_a_bad_macro_or_target(tmp_path, settings, message):
+    with pytest.raises(char.CharError, match=message):
+        bench_for(tmp_path, *settings)
+
+
+def test_ring_devices_of_another_macro():
+    text = flat_macro((ROOT / "spice" / "ft_ring.spice").read_text()).replace(".subckt foyertimer ",
+                                                                              ".subckt foyertimer_32k ")
+    assert char.ring_probes(text, "foyertimer_32k")["leak"] == ["@m.xdut.xmpt2.msky130_fd_pr__pfet_01v8[id]"]
+    with pytest.raises(char.CharError, match="no subcircuit foyertimer"):
+        char.ring_probes(text)
+
+
+def test_model_parameters_carry_the_target():
+    period = {(vdd, temp): 30.0 for vdd in char.SUPPLIES for temp in char.TEMPERATURES}
+    values = char.model_parameters(24, 32, (32.0, 29.0), period, 1e3 / 32.768)
+    assert values["target_us"] == pytest.approx(30.517578125)
+    assert char.model_parameters(24, 32, (130.0, 120.0), period)["target_us"] == 125.0
+
+
+def test_command_fails_on_a_bad_macro_name(tmp_path):
+    keep = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    header = tmp_path / "header.spice"
+    header.write_text(f'.include "{kit.cell_library()}"\n')
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_RES": "typ"}
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "char.py"), "--macro", "foyer timer"],
+                          capture_output=True, text=True, env=keep | environment, cwd=ROOT, timeout=60)
+    assert_failed_quietly(done)
+    assert "not a cell name" in done.stderr

@@ -1,3 +1,5 @@
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -68,10 +70,31 @@ def test_defaults_run_without_plusargs(program):
     assert period == pytest.approx(124.72, rel=1e-3)
 
 
+# Without its own periods, the model at another target scales the 8 kHz defaults to it.
+def test_defaults_at_the_variant_target(program):
+    done = run_raw(program, "+vdd=1.8", "+temp=27", "+trim=28", "+target_us=30.517578125")
+    assert done.returncode == 0
+    assert "code = 28" in done.stdout
+    period = float(done.stdout.split("period_us = ")[1].split()[0])
+    assert period == pytest.approx(124.72 * 30.517578125 / 125.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("target_us, code", [(125.0, 28), (1e3 / 32.768, 28), (10 + 113 / 1.10, 40), (10 + 113 / 0.80, 10)])
+def test_code_follows_the_target(program, tmp_path, target_us, code):
+    # 10 + 113 / r: r = 1.10 is code 40, r = 0.80 code 10; at the variant's target its periods are scaled
+    scale = target_us / 125.0 if target_us < 100 else 1.0
+    values = parameters(target_us=target_us, period_low_us=law_us(LAW["code_low"]) * scale,
+                        period_high_us=law_us(LAW["code_high"]) * scale)
+    period, found = char.run_model(program, values, 24, 1.8, 27, tmp_path)
+    assert found == code
+    assert period == pytest.approx(law_us(24) * scale, rel=1e-6)
+
+
 # GARBLED AND MISSING INPUT
 @pytest.mark.parametrize("name, value", [("supply_per_v", "abc"), ("period_low_us", "12x"), ("hot_per_k", "nan"),
                                          ("period_high_us", "-3"), ("code_high", "64"), ("code_low", "30"),
-                                         ("cold_per_k", "0.5")])
+                                         ("cold_per_k", "0.5"), ("target_us", "0"), ("step_tau_us", "-1"),
+                                         ("step_share", "1.5"), ("step_share", "x")])
 def test_garbled_parameter_fails(program, tmp_path, name, value):
     with pytest.raises(char.CharError, match="model failed"):
         char.run_model(program, parameters(**{name: value}), 24, 1.8, 27, tmp_path)
@@ -170,3 +193,71 @@ def test_trim_point_and_end_codes_are_told_apart(program, tmp_path):
 def test_a_code_other_than_the_fit_fails(program, tmp_path):
     with pytest.raises(char.CharError, match="chose code 28, the fit 30"):
         errors_for(program, tmp_path, spread(), [law_us(0), law_us(63)], code=30)
+
+
+# STEP RESPONSE
+# With T0 = 0 the period is K / r, so the phase after a step at a rising edge is
+# (r_to t + D tau (1 - exp(-t / tau))) / K with D = share (r_from - r_to), and each rising edge
+# comes where it reaches a whole number.
+STEP_K = 100.0
+STEP_CASES = [(0, 30, 100.0, -1.0), (0, 30, 200.0, -1.0), (0, 30, 100.0, 1.0), (40, 10, 100.0, -1.0),
+              (40, 10, 50.0, 1.0), (0, 30, 0.0, -1.0)]
+
+
+@pytest.fixture(scope="module")
+def step_program(tmp_path_factory):
+    return char.compile_program(tmp_path_factory.mktemp("step") / "step.vvp", "osc_model_step",
+                                [ROOT / "model" / "ft_trim_fit.sv", ROOT / "model" / "ft_osc_model.sv",
+                                 ROOT / "tests" / "cases" / "osc_model_step.sv"])
+
+
+def step_edges(step_program, code_from, code_to, tau, share):
+    arguments = [f"+code_from={code_from}", f"+code_to={code_to}", "+code_low=20", "+code_high=28",
+                 f"+period_low_us={STEP_K / ratio(20)!r}", f"+period_high_us={STEP_K / ratio(28)!r}",
+                 f"+step_tau_us={tau!r}", f"+step_share={share!r}"]
+    done = run_raw(step_program, *arguments)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return [float(value) for value in re.findall(r"^edge_us = (\S+)$", done.stdout, re.M)]
+
+
+def expected_edges(code_from, code_to, tau, share, count=12):
+    ratio_from, ratio_to = ratio(code_from), ratio(code_to)
+    deviation = share * (ratio_from - ratio_to)
+
+    def phase(moment):
+        lag = deviation * tau * (1 - math.exp(-moment / tau)) if tau > 0 else 0.0
+        return (ratio_to * moment + lag) / STEP_K
+
+    edges, low = [], 0.0
+    for number in range(1, count + 1):
+        high = low + 10 * STEP_K
+        for _ in range(200):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if phase(middle) < number else (low, middle)
+        edges.append(high)
+    return edges
+
+
+@pytest.mark.parametrize("code_from, code_to, tau, share", STEP_CASES)
+def test_step_response_follows_the_first_order_law(step_program, code_from, code_to, tau, share):
+    found = step_edges(step_program, code_from, code_to, tau, share)
+    assert len(found) == 12
+    # the model's slices of a quarter time constant leave under 0.1 us of edge error
+    assert found == pytest.approx(expected_edges(code_from, code_to, tau, share), abs=0.15)
+
+
+def test_step_response_tells_time_constants_and_signs_apart(step_program):
+    base = step_edges(step_program, 0, 30, 100.0, -1.0)
+    for tau, share in ((200.0, -1.0), (100.0, 1.0), (0.0, -1.0)):
+        assert max(abs(a - b) for a, b in zip(base, step_edges(step_program, 0, 30, tau, share))) > 5.0
+    # an overshoot on a step up shortens the first periods, a lag lengthens them
+    settled = STEP_K / ratio(30)
+    assert base[0] < settled < step_edges(step_program, 0, 30, 100.0, 1.0)[0]
+
+
+def test_default_step_response_is_the_measured_bound(step_program):
+    done = run_raw(step_program, "+code_from=0", "+code_to=30")
+    assert done.returncode == 0
+    program_text = (ROOT / "model" / "ft_osc_model.sv").read_text()
+    assert re.search(r"real step_tau_us = 170\.4;", program_text)
+    assert re.search(r"real step_share  = -1\.0;", program_text)

@@ -15,18 +15,23 @@ SCRIPT = ROOT / "scripts" / "trim_curve.py"
 
 
 class RecordingBench:
+    def __init__(self, target_us=125.0):
+        self.target_us = target_us
+
     def periods_at(self, points):
         self.points = points
         return [100.0 + code for code, *_ in points]
 
 
-def test_end_codes_use_the_char_window():
+@pytest.mark.parametrize("target_us", [125.0, 1e3 / 32.768])
+def test_end_codes_use_the_char_window(target_us):
     # the same window as char's end codes, so codes 0 and 63 repeat char's runs
-    bench = RecordingBench()
+    bench = RecordingBench(target_us)
     trim_curve.measure_curve(bench)
     windows = {code: window for code, _, _, window in bench.points}
     for code in (0, 63):
-        assert windows[code] == pytest.approx(char.FIRST_GUESS_US / char.ratio(code) * char.FIRST_MARGIN)
+        assert windows[code] == pytest.approx(char.first_window_us(code, target_us))
+    assert windows[0] == pytest.approx(125.0 * 0.98 / 0.70 * 1.6 * target_us / 125.0)
     assert windows[0] > windows[63]
 
 

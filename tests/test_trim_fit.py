@@ -70,6 +70,32 @@ def test_code_clamps_at_both_ends(program, tmp_path, k, code, refit):
     assert (result["refit_low"], result["refit_high"]) == refit
 
 
+# The refit pair stays eight codes apart and inside the range. A fit whose code lies within four
+# codes of either end takes the first or the last eight codes.
+@pytest.mark.parametrize("code, refit", [(0, (0, 8)), (1, (0, 8)), (2, (0, 8)), (3, (0, 8)), (4, (0, 8)),
+                                         (5, (1, 9)), (58, (54, 62)), (59, (55, 63)), (60, (55, 63)),
+                                         (61, (55, 63)), (62, (55, 63)), (63, (55, 63))])
+@pytest.mark.parametrize("target_us", [125.0, 1e3 / 32.768])
+def test_refit_pair_near_the_ends(program, tmp_path, code, refit, target_us):
+    # the target falls a fifth of a code above the code, and the fit rounds to it
+    t0 = 0.05 * target_us
+    k = (target_us - t0) * ratio(code + 0.2)
+    result = char.run_fit(program, 0, *periods(t0, k, 0), 63, *periods(t0, k, 63), tmp_path, target_us)
+    assert result["code"] == code
+    assert (result["refit_low"], result["refit_high"]) == refit
+
+
+def test_target_sets_the_code(program, tmp_path):
+    # at r = 0.98 the law gives 125 us, and at r = 1.26 its period times 30.5176 / 125
+    t0, k = 2.0, 123.0 * 0.98
+    laws = periods(t0, k, 0, 63)
+    assert char.run_fit(program, 0, laws[0], 63, laws[1], tmp_path)["code"] == 28
+    assert char.run_fit(program, 0, laws[0], 63, laws[1], tmp_path, 125.0)["code"] == 28
+    assert char.run_fit(program, 0, laws[0], 63, laws[1], tmp_path, t0 + k / 1.26)["code"] == 56
+    variant = [period * 30.517578125 / 125.0 for period in laws]
+    assert char.run_fit(program, 0, variant[0], 63, variant[1], tmp_path, 30.517578125)["code"] == 28
+
+
 def test_target_below_t0_takes_the_fastest_code(program, tmp_path):
     result = fit(program, tmp_path, 0, *periods(130.0, 20.0, 0), 63, *periods(130.0, 20.0, 63))
     assert result["code"] == 63
@@ -81,9 +107,10 @@ GOOD = {"code_a": "0", "period_a_us": "170.0", "code_b": "63", "period_b_us": "9
 
 @pytest.mark.parametrize("name, value", [("period_a_us", "abc"), ("period_a_us", "12x"), ("period_a_us", "nan"),
                                          ("period_b_us", "-3"), ("code_b", "64"), ("code_b", "6.5"),
-                                         ("code_b", "0"), ("period_a_us", "10.0")])
+                                         ("code_b", "0"), ("period_a_us", "10.0"), ("target_us", "30.5x"),
+                                         ("target_us", "-30.5")])
 def test_garbled_input_fails_the_icarus_run(program, name, value):
-    arguments = [f"+{key}={value if key == name else text}" for key, text in GOOD.items()]
+    arguments = [f"+{key}={value if key == name else text}" for key, text in (GOOD | {name: value}).items()]
     done = run_raw(program, *arguments)
     assert done.returncode != 0
     assert "code =" not in done.stdout
