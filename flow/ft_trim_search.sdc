@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 
 # DRIVE AND LOAD
 set async_inputs [get_ports {rst_n start track osc_clk}]
-set static_inputs [get_ports {target[*]}]
+set static_inputs [get_ports {target[*] settle[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $async_inputs $static_inputs]
 set_load 0.01 [all_outputs]                 ;# pF
 
@@ -27,11 +27,11 @@ set_input_delay 0 -clock ref_clk $async_inputs
 set_max_delay 10 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# STATIC TARGET
-# target is set before start and held while a search runs. The synchronised start rise is seen
-# three ref_clk cycles later, and no count is compared with target until SETTLE + PERIODS
-# oscillator periods after that. Its paths through the comparison have no hold relation, and one
-# ref_clk period bounds them as if the port were a register.
+# STATIC TARGET AND SETTLE
+# target and settle are set before start and held while a search runs. The synchronised start rise
+# is seen three ref_clk cycles later, and neither is compared with a count until a code has been
+# launched after that. Their paths through the comparisons have no hold relation, and one ref_clk
+# period bounds them as if the ports were registers.
 set_input_delay 0 -clock ref_clk $static_inputs
 set_max_delay $clk_period -ignore_clock_latency -from $static_inputs
 set_false_path -hold -from $static_inputs

@@ -1,7 +1,6 @@
 // Trim search of the foyertimer oscillator against a reference clock, by successive approximation or by tracking.
 module ft_trim_search #(
   parameter int         PERIODS    = 4,      // oscillator periods in one count
-  parameter int         SETTLE     = 8,      // oscillator periods at a new code before its count
   parameter logic [5:0] RESET_CODE = 6'd28   // untrimmed centre of the range
 ) (
   input  logic        ref_clk,
@@ -10,18 +9,18 @@ module ft_trim_search #(
   input  logic        track,
   input  logic        osc_clk,
   input  logic [19:0] target,
+  input  logic [15:0] settle,    // ref_clk cycles at a new code before its count
   output logic [5:0]  trim,
   output logic        busy,
   output logic        done,
   output logic [20:0] error
 );
 
-  localparam int EDGE_LIMIT = PERIODS > SETTLE ? PERIODS : SETTLE;
-  localparam int EDGE_WIDTH = $clog2(EDGE_LIMIT + 1);
+  localparam int EDGE_WIDTH = $clog2(PERIODS + 1);
   localparam logic [19:0] COUNT_FULL = '1;
 
-  if (PERIODS < 1 || SETTLE < 1) begin : bad_parameters
-    $error("PERIODS and SETTLE must be at least 1");
+  if (PERIODS < 1) begin : bad_parameters
+    $error("PERIODS must be at least 1");
   end
 
   // RESET SYNCHRONISER
@@ -56,9 +55,11 @@ module ft_trim_search #(
   assign start_rise = start_sync[1] && !start_sync[2];
 
   // MEASUREMENT
-  // Waits SETTLE rising edges at the code, then counts ref_clk cycles from that edge to the
-  // PERIODS-th after it. The timer saturates, so a stopped oscillator ends the measurement with
-  // a full count instead of hanging the search.
+  // Waits settle ref_clk cycles from the code change, then counts ref_clk cycles from the next
+  // rising edge to the PERIODS-th after it. The settling is timed by the reference, because the
+  // mirror gate lines take the same time to settle whatever the oscillator's frequency. The timer
+  // saturates, so a stopped oscillator ends the measurement with a full count instead of hanging
+  // the search.
   typedef enum logic [1:0] {M_IDLE, M_SETTLE, M_COUNT} measure_t;
 
   measure_t              measure;
@@ -91,12 +92,10 @@ module ft_trim_search #(
               measure  <= M_IDLE;
               measured <= 1'b1;
               count    <= COUNT_FULL;
-            end else if (osc_rise && edges == EDGE_WIDTH'(SETTLE - 1)) begin
+            end else if (osc_rise && cycles >= {4'd0, settle}) begin
               measure <= M_COUNT;
-              edges   <= '0;
               cycles  <= 20'd1;
             end else begin
-              if (osc_rise) edges <= edges + 1'b1;
               cycles <= cycles + 1'b1;
             end
           M_COUNT:

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Trim search on the extracted macro: ft_trim_search in Icarus through d_cosim, in one ngspice run."""
 
+import argparse
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 # Keep the source tree clean: every file goes to the run's folder.
@@ -22,17 +25,44 @@ SOURCES = [ROOT / "rtl" / "ft_trim_search.sv", ROOT / "tb" / "ft_trim_search_cos
 TOP = "ft_trim_search_cosim"
 
 # SEARCH SETTINGS
+# foyertimer's: 4 MHz, 4 periods (2,000 counts) and 1 ms of settling at each code. foyertimer_32k
+# runs with --macro foyertimer_32k --target-khz 32.768 --periods 16 (1,953 counts).
 REF_MHZ = 4.0
-PERIODS = 4
-SETTLE = 8
-TARGET_KHZ = 8.0
-TARGET = round(REF_MHZ * 1e3 * PERIODS / TARGET_KHZ)
 START_US = 10.0
 CENTRE_CODE = 28            # the reset code, untrimmed centre of the range
 
-# The search leaves the code for SETTLE periods and then measures PERIODS of them, so the
-# frequency after the search is taken the same way, and the run ends two periods later.
-AFTER = SETTLE + PERIODS + 2
+
+@dataclass(frozen=True)
+class Settings:
+    macro: str = "foyertimer"
+    target_khz: float = 8.0
+    periods: int = 4
+    settle_us: float = 1000.0
+    ref_mhz: float = REF_MHZ
+
+    @property
+    def target(self):
+        return round(self.ref_mhz * 1e3 * self.periods / self.target_khz)
+
+    @property
+    def settle(self):
+        """The settle input in ref_clk cycles."""
+        return math.ceil(self.settle_us * self.ref_mhz)
+
+    @property
+    def period_us(self):
+        return 1e3 / self.target_khz
+
+    @property
+    def after(self):
+        """Oscillator periods simulated after done: the search's own settling, its count and two more."""
+        return math.ceil(self.settle_us / self.period_us) + self.periods + 3
+
+    @property
+    def longest_us(self):
+        """An upper bound on any period at any code or corner, for the window only."""
+        return 2.0 * self.period_us
+
 
 # TRACKING RE-TRIM
 # One corner re-trims from two codes above the centre code that the full search finds there. It
@@ -42,9 +72,7 @@ TRACK_START_CODE = 30
 TRACK_START_US = 1500.0
 
 # WINDOW
-# An upper bound only: the run stops when the wrapper raises finish. No period at any code or
-# corner comes near 250 us.
-LONGEST_PERIOD_US = 250.0
+# An upper bound only: the run stops when the wrapper raises finish.
 FULL_MEASUREMENTS = 8
 RUN_TIMEOUT_S = 1800
 ICARUS_TIMEOUT_S = 60
@@ -124,24 +152,28 @@ def single_edge(time, signal, vdd, rising, name):
     return found[0]
 
 
-def search_figures(table, vdd, settle=SETTLE, periods=PERIODS):
-    """Search time, code on the pins and the frequency after the search, from the run's waveforms."""
+def search_figures(table, vdd, settle_us, periods):
+    """Search time, code on the pins and the frequency after the search, from the run's waveforms.
+
+    The frequency is taken as the search takes it: over periods periods from the first rising edge
+    settle_us after done.
+    """
     time = table["time"]
     busy_rise = single_edge(time, table["v(busy_a)"], vdd, True, "busy")
     busy_fall = single_edge(time, table["v(busy_a)"], vdd, False, "busy")
     done_rise = single_edge(time, table["v(done_a)"], vdd, True, "done")
     if not busy_rise < busy_fall or abs(done_rise - busy_fall) > 1e-9:
         raise SearchError(f"busy from {busy_rise * 1e6:.3f} to {busy_fall * 1e6:.3f} us, done at {done_rise * 1e6:.3f} us")
-    edges = [edge for edge in crossings(time, table["v(clk)"], vdd / 2) if edge > done_rise]
+    edges = [edge for edge in crossings(time, table["v(clk)"], vdd / 2) if edge >= done_rise + settle_us * 1e-6]
     try:
-        period = mean_period(edges, periods, skip=settle)
+        period = mean_period(edges, periods, skip=0)
     except WaveformError as error:
         raise SearchError(f"after the search: {error}") from None
     return {"search_ms": (busy_fall - busy_rise) * 1e3, "pin_code": pin_code(table, vdd), "freq_khz": 1e-3 / period}
 
 
 # DECK
-def deck(header, netlist, program, vdd, temp, factor, stop_us):
+def deck(header, netlist, program, vdd, temp, factor, stop_us, macro="foyertimer"):
     bits = " ".join(f"t{bit}" for bit in range(6))
     pins = "\n".join(f"rtrim{bit} trim{bit}_drive trim{bit} 1k" for bit in range(6))
     drives = " ".join(f"trim{bit}_drive" for bit in range(6))
@@ -159,7 +191,7 @@ def deck(header, netlist, program, vdd, temp, factor, stop_us):
 * MACRO AND LOAD
 Vdd vsup 0 {vdd}
 Rsupply vsup vdd 10
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk {macro}
 xload clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__inv_1
 
 * SEARCH LOGIC
@@ -198,17 +230,19 @@ def compile_search(folder, parameters):
                          parameters)
 
 
-def run_search(folder, environment, name, track, reset_code, start_us, measurements):
+def run_search(folder, environment, settings, name, track, reset_code, start_us, measurements):
     folder = folder / name
     folder.mkdir(parents=True, exist_ok=True)
     vdd, temp, res = environment["vdd"], environment["temp"], environment["res"]
-    parameters = {"REF_MHZ": REF_MHZ, "PERIODS": PERIODS, "SETTLE": SETTLE, "TARGET": TARGET,
-                  "TRACK": int(track), "RESET_CODE": reset_code, "START_US": start_us, "AFTER": AFTER}
+    parameters = {"REF_MHZ": settings.ref_mhz, "PERIODS": settings.periods, "SETTLE": settings.settle,
+                  "TARGET": settings.target, "TRACK": int(track), "RESET_CODE": reset_code, "START_US": start_us,
+                  "AFTER": settings.after}
     program = compile_search(folder, parameters)
-    stop_us = start_us + (measurements * (SETTLE + PERIODS + 1) + AFTER + 2) * LONGEST_PERIOD_US
+    stop_us = (start_us + measurements * (settings.settle_us + (settings.periods + 1) * settings.longest_us)
+               + (settings.after + 2) * settings.longest_us)
     path = folder / "search.sp"
     path.write_text(deck(environment["header"], environment["netlist"], program, vdd, temp,
-                         measure.xhigh_tc(temp, res), stop_us))
+                         measure.xhigh_tc(temp, res), stop_us, settings.macro))
     log = folder / "search.log"
     with open(log, "w") as stream:
         try:
@@ -231,8 +265,8 @@ def run_search(folder, environment, name, track, reset_code, start_us, measureme
     except char.CharError as error:
         raise SearchError(f"{error}; see {log}") from None
 
-    expected = {"ref_mhz": REF_MHZ, "periods": PERIODS, "settle": SETTLE, "target": TARGET,
-                "track": int(track), "reset_code": reset_code}
+    expected = {"ref_mhz": settings.ref_mhz, "periods": settings.periods, "settle": settings.settle,
+                "target": settings.target, "track": int(track), "reset_code": reset_code}
     events = search_events(text, expected)
     try:
         table = read_table(folder / "search.txt")
@@ -240,7 +274,7 @@ def run_search(folder, environment, name, track, reset_code, start_us, measureme
         raise SearchError(f"{name}: {error}") from None
     if table["v(finish_a)"][-1] < vdd / 2:
         raise SearchError(f"{name} ended at {table['time'][-1] * 1e3:.3f} ms before the search had finished")
-    figures = search_figures(table, vdd)
+    figures = search_figures(table, vdd, settings.settle_us, settings.periods)
     if figures["pin_code"] != events["code"]:
         raise SearchError(f"{name}: the logic ended on code {events['code']}, the pins show {figures['pin_code']}")
     figures.update(code=events["code"], count_error=events["error"],
@@ -277,26 +311,43 @@ def read_environment(environment):
     return found
 
 
-def main():
+def read_settings(arguments=None):
+    parser = argparse.ArgumentParser(description="Trim search on the extracted macro through d_cosim.")
+    parser.add_argument("--macro", default=Settings.macro, help="cell name of the macro")
+    parser.add_argument("--target-khz", type=float, default=Settings.target_khz)
+    parser.add_argument("--periods", type=int, default=Settings.periods, help="oscillator periods in one count")
+    parser.add_argument("--settle-us", type=float, default=Settings.settle_us, help="settling at each code")
+    options = parser.parse_args(arguments)
+    settings = Settings(options.macro, options.target_khz, options.periods, options.settle_us)
+    if not re.fullmatch(r"[a-z_][a-z0-9_]*", settings.macro, re.I):
+        raise SearchError(f"'{settings.macro}' is not a cell name")
+    if not (1.0 <= settings.target_khz <= 100.0 and 1 <= settings.periods <= 64
+            and 0 <= settings.settle < 2 ** 16 and 0 < settings.target < 2 ** 20):
+        raise SearchError(f"settings out of range: {settings}")
+    return settings
+
+
+def main(arguments=None):
     started = time.monotonic()
     try:
+        settings = read_settings(arguments)
         environment = read_environment(os.environ)
         runs = {"full": (False, CENTRE_CODE, START_US, FULL_MEASUREMENTS)}
         if environment["corner"] == TRACK_CORNER:
             runs["track"] = (True, TRACK_START_CODE, TRACK_START_US, abs(TRACK_START_CODE - CENTRE_CODE) + 4)
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
-            futures = {name: pool.submit(run_search, environment["folder"], environment, name, *settings)
-                       for name, settings in runs.items()}
+            futures = {name: pool.submit(run_search, environment["folder"], environment, settings, name, *run)
+                       for name, run in runs.items()}
             results = {name: future.result() for name, future in futures.items()}
     except (SearchError, BenchError, char.CharError, measure.MeasureError) as error:
         say(f"failed: {error}")
         return 1
 
     full = results["full"]
-    print(f"ref_mhz = {REF_MHZ:g}")
-    print(f"periods = {PERIODS}")
-    print(f"settle = {SETTLE}")
-    print(f"target = {TARGET}")
+    print(f"ref_mhz = {settings.ref_mhz:g}")
+    print(f"periods = {settings.periods}")
+    print(f"settle = {settings.settle}")
+    print(f"target = {settings.target}")
     print(f"code = {full['code']}")
     print(f"freq_khz = {full['freq_khz']:.6g}")
     print(f"search_ms = {full['search_ms']:.6g}")

@@ -4,12 +4,12 @@
 module ft_trim_search_cosim #(
   parameter real        REF_MHZ    = 4.0,
   parameter int         PERIODS    = 4,
-  parameter int         SETTLE     = 8,
+  parameter int         SETTLE     = 4000,    // ref_clk cycles, 1 ms at 4 MHz
   parameter int         TARGET     = 2000,
   parameter bit         TRACK      = 1'b0,
   parameter logic [5:0] RESET_CODE = 6'd28,
   parameter real        START_US   = 10.0,
-  parameter int         AFTER      = 13       // oscillator periods simulated after done
+  parameter int         AFTER      = 15       // oscillator periods simulated after done
 ) (
   input  logic       osc_clk,
   output logic [5:0] trim,
@@ -25,9 +25,9 @@ module ft_trim_search_cosim #(
   logic        start = 1'b0;
   logic [20:0] error;
 
-  ft_trim_search #(.PERIODS(PERIODS), .SETTLE(SETTLE), .RESET_CODE(RESET_CODE)) search (
+  ft_trim_search #(.PERIODS(PERIODS), .RESET_CODE(RESET_CODE)) search (
     .ref_clk(ref_clk), .rst_n(rst_n), .start(start), .track(TRACK), .osc_clk(osc_clk),
-    .target(20'(TARGET)), .trim(trim), .busy(busy), .done(done), .error(error)
+    .target(20'(TARGET)), .settle(16'(SETTLE)), .trim(trim), .busy(busy), .done(done), .error(error)
   );
 
   always #(HALF_PERIOD_NS) ref_clk = ~ref_clk;

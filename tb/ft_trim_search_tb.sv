@@ -5,7 +5,6 @@ module ft_trim_search_tb;
   import ft_trim_fit::*;
 
   parameter int PERIODS = 4;
-  parameter int SETTLE  = 8;
 
   localparam logic [5:0]  RESET_CODE        = 6'd28;
   localparam logic [19:0] COUNT_FULL        = '1;
@@ -19,6 +18,8 @@ module ft_trim_search_tb;
   localparam real         HOLD_COLD_C       = 0.0;
   localparam int          REPORTED_MISSES   = 20;
   localparam int          REPORTED_TIES     = 20;
+  localparam real         SETTLE_US         = 1000.0;
+  localparam real         RESULT_SHARE      = 0.01;   // search_freq's 1 %
 
   // A count is a whole number of ref_clk cycles between two synchronised osc_clk rises, so it lies
   // within one count of its ideal value. The distances of two codes from the target are then each
@@ -26,10 +27,17 @@ module ft_trim_search_tb;
   localparam real COUNT_SWING = 1.0;
   localparam real TIE_MARGIN  = 2.0 * COUNT_SWING;
 
+  // What is left of a code step when its count starts may add 0.05 % (one count of 2,000), as the
+  // search_settle row allows after the largest step.
+  localparam real STEP_SHARE = 5.0e-4;
+
   // SETTINGS
   real         ref_mhz;
   real         ref_half_ns = 0.0;
   real         ref_period_ns;
+  real         settle_us = SETTLE_US;
+  logic [15:0] settle = '0;
+  int          held_code = -1;       // the model's code before the first search, or -1 for trim
   real         vdd = 1.8;
   real         temp = 27.0;
   int          track_steps = 3;
@@ -44,6 +52,8 @@ module ft_trim_search_tb;
     vdd         = arg_real("vdd", 0, vdd, 1.0, 2.5);
     temp        = arg_real("temp", 0, temp, -60.0, 160.0);
     track_steps = arg_code("track_steps", 0, track_steps);
+    settle_us   = arg_real("settle_us", 0, settle_us, 0.0, 2.0e3);
+    held_code   = arg_code("held_code", 0, held_code);
     if (track_steps < 1) $fatal(1, "+track_steps must be at least 1");
     if ($value$plusargs("reach=%s", text)) reach = text;
     if (reach != "inside" && reach != "code0" && reach != "code63")
@@ -55,6 +65,9 @@ module ft_trim_search_tb;
     half_ps       = $rtoi(500.0e3 / ref_mhz + 0.5);
     ref_half_ns   = half_ps / 1.0e3;
     ref_period_ns = 2.0 * ref_half_ns;
+    if ($ceil(settle_us * 1.0e3 / ref_period_ns) > 65535.0)
+      $fatal(1, "+settle_us=%0.1f is more than 65535 cycles at %0.3f MHz", settle_us, ref_mhz);
+    settle = 16'($rtoi($ceil(settle_us * 1.0e3 / ref_period_ns)));
   endtask
 
   // MODEL AND SEARCH
@@ -67,16 +80,21 @@ module ft_trim_search_tb;
   logic        busy, done;
   logic [20:0] error;
   logic        model_clk, osc_clk;
+  logic [5:0]  model_trim;
   int          model_code;
   bit          osc_running = 1'b1;
+  bit          code_held = 1'b0;
 
-  ft_osc_model oscillator (.vdd(vdd), .temp(temp), .trim(trim), .clk(model_clk), .code(model_code));
+  // A part that has sat at held_code sees the step to the search's first code once start rises.
+  assign model_trim = code_held ? 6'(held_code) : trim;
+
+  ft_osc_model oscillator (.vdd(vdd), .temp(temp), .trim(model_trim), .clk(model_clk), .code(model_code));
 
   assign osc_clk = model_clk && osc_running;
 
-  ft_trim_search #(.PERIODS(PERIODS), .SETTLE(SETTLE), .RESET_CODE(RESET_CODE)) dut (
+  ft_trim_search #(.PERIODS(PERIODS), .RESET_CODE(RESET_CODE)) dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .start(start), .track(track), .osc_clk(osc_clk), .target(target),
-    .trim(trim), .busy(busy), .done(done), .error(error)
+    .settle(settle), .trim(trim), .busy(busy), .done(done), .error(error)
   );
 
   initial begin
@@ -94,6 +112,9 @@ module ft_trim_search_tb;
   int restarts_ignored = 0;
   int resets_in_search = 0;
   int out_of_reach = 0;
+  int measurements = 0;
+  real worst_count_share = 0.0;
+  real worst_result_share = 0.0;
 
   task automatic check_true(input bit condition, input string what);
     checks++;
@@ -140,7 +161,6 @@ module ft_trim_search_tb;
   bit          moved = 1'b0;
   bit          tracking = 1'b0;
   int          direction;
-  int          busy_rises = 0;
   logic [5:0]  last_trim;
 
   function automatic logic [28:0] unknown_mask();
@@ -158,7 +178,42 @@ module ft_trim_search_tb;
     if (reset_seen) unknown_seen |= unknown_mask();
   end
 
-  always @(posedge osc_clk) if (busy === 1'b1) busy_rises++;
+  // MEASUREMENT MONITOR
+  // Sampled on each ref_clk edge before it updates the logic. trim and launch rise on the same
+  // edge, and a count of N cycles started N cycles before the edge that raises measured. Every
+  // count must start settle cycles or more after its code change, and lie within a count and
+  // STEP_SHARE of the settled count at its code.
+  int          cycle_number = 0;
+  int          changed_cycle = 0;
+  logic [19:0] counted;
+  real         settled_count, count_share;
+
+  always @(posedge ref_clk) begin : measurement_monitor
+    int began;
+    cycle_number++;
+    if (rst_n !== 1'b1) begin
+      changed_cycle = cycle_number;
+    end else begin
+      if (dut.launch === 1'b1) changed_cycle = cycle_number - 1;
+      if (dut.measured === 1'b1 && osc_running) begin
+        measurements++;
+        counted = dut.count;
+        began   = cycle_number - 1 - int'(counted);
+        check_true(began - changed_cycle >= int'(settle),
+                   $sformatf("count at code %0d began %0d cycles after the code change, settle is %0d",
+                             trim, began - changed_cycle, settle));
+        check_true(began - changed_cycle <= int'(settle) + START_CYCLES + $ceil(slowest_period_ns() / ref_period_ns),
+                   $sformatf("count at code %0d began %0d cycles after the code change, more than a period after settle %0d",
+                             trim, began - changed_cycle, settle));
+        settled_count = PERIODS * oscillator.period_us(int'(trim), vdd, temp) * 1.0e3 / ref_period_ns;
+        count_share   = (magnitude(counted - settled_count) - COUNT_SWING) / settled_count;
+        if (count_share > worst_count_share) worst_count_share = count_share;
+        check_true(magnitude(counted - settled_count) <= COUNT_SWING + STEP_SHARE * settled_count,
+                   $sformatf("count %0d at code %0d is %0.3f %% off its settled %0.2f", counted, trim,
+                             100.0 * (counted - settled_count) / settled_count, settled_count));
+      end
+    end
+  end
 
   // A tracking search moves one code at a time in one direction while busy. The return to the
   // previous code, when that one was nearer, comes on the edge that ends the search. Each step is
@@ -211,6 +266,11 @@ module ft_trim_search_tb;
       out_of_reach++;
       check_true(kept == (goal > ideal[0] ? 0 : CODES - 1),
                  $sformatf("%s search at target %0d, out of reach, ended at code %0d", mode, goal, kept));
+    end else begin
+      if (magnitude(ideal[kept] / goal - 1.0) > worst_result_share) worst_result_share = magnitude(ideal[kept] / goal - 1.0);
+      check_true(magnitude(ideal[kept] / goal - 1.0) <= RESULT_SHARE,
+                 $sformatf("%s search at target %0d kept code %0d, %0.3f %% off", mode, goal, kept,
+                           100.0 * (ideal[kept] / goal - 1.0)));
     end
     right = (kept == nearest || excess < TIE_MARGIN) && magnitude(measured_error - (ideal[kept] - goal)) <= COUNT_SWING;
   endtask
@@ -247,14 +307,20 @@ module ft_trim_search_tb;
     end
     end_hold("a start");
     start = 1'b1;
+    code_held = 1'b0;
     ref_cycles(START_CYCLES);
     check_true(busy === 1'b1 && done === 1'b0, $sformatf("start rise left busy %b, done %b", busy, done));
   endtask
 
-  // A measurement can take up to two periods more than its edges, and a saturated one 2^20 cycles.
+  // A measurement can take up to two periods more than its settling and count, and a saturated
+  // one 2^20 cycles.
   function automatic real measurement_ns();
     if (!osc_running) return (real'(COUNT_FULL) + 2.0 * START_CYCLES) * ref_period_ns;
-    return (SETTLE + PERIODS + 2) * slowest_period_ns() + 2.0 * START_CYCLES * ref_period_ns;
+    return (settle + 2.0 * START_CYCLES) * ref_period_ns + (PERIODS + 2) * slowest_period_ns();
+  endfunction
+
+  function automatic real shortest_measurement_ns();
+    return settle * ref_period_ns + PERIODS * fastest_period_ns();
   endfunction
 
   task automatic wait_done(input int measurements, output bit finished);
@@ -270,23 +336,21 @@ module ft_trim_search_tb;
     moved   = 1'b0;
   endtask
 
-  // A full search measures the six approximation codes and then one or two more, each over
-  // SETTLE + PERIODS rises after its launch, so at least 7 (SETTLE + PERIODS - 1) fastest periods.
-  // The bench may miss one rise just before the start. A start rise while busy, at least 2.5
-  // measurements of the fastest code in, must not start it again: that would add more than
-  // SETTLE + PERIODS rises, because no code is 2.5 times slower than another.
+  // A full search measures the six approximation codes and then one or two more. A start rise while
+  // busy, 2.5 to 4.5 of the shortest measurements in, must not start it again, which would add six
+  // measurements or more.
   task automatic full_search(input logic [19:0] goal, input bit restart, output bit right);
-    int      rises_before, rises;
+    int      measurements_before, made;
     realtime pause;
     bit      finished;
     full_searches++;
     set_inputs(goal, 1'b0);
     scan(goal);
+    measurements_before = measurements;
     begin_search();
-    rises_before = busy_rises;
 
     if (restart) begin
-      pause = (2.5 + 2.0 * ($urandom(seed) % 1001) / 1000.0) * (SETTLE + PERIODS) * fastest_period_ns();
+      pause = (2.5 + 2.0 * ($urandom(seed) % 1001) / 1000.0) * shortest_measurement_ns();
       #(pause);
       check_true(busy === 1'b1, "search ended before the second start rise");
       start = 1'b0;
@@ -296,9 +360,9 @@ module ft_trim_search_tb;
     end
 
     wait_done(FULL_MEASUREMENTS, finished);
-    rises = busy_rises - rises_before;
-    check_true(rises >= (FULL_MEASUREMENTS - 1) * (SETTLE + PERIODS) - 1 && rises <= FULL_MEASUREMENTS * (SETTLE + PERIODS),
-               $sformatf("full search took %0d osc_clk rises", rises));
+    made = measurements - measurements_before;
+    check_true(!osc_running || made == FULL_MEASUREMENTS - 1 || made == FULL_MEASUREMENTS,
+               $sformatf("full search made %0d measurements", made));
     right = 1'b0;
     if (finished) check_result("full", goal, right);
   endtask
@@ -330,7 +394,7 @@ module ft_trim_search_tb;
     real saved;
     saved = temp;
     temp  = temp < 0.5 * (HOLD_COLD_C + HOLD_HOT_C) ? HOLD_HOT_C : HOLD_COLD_C;
-    #(HOLD_MEASUREMENTS * (SETTLE + PERIODS) * slowest_period_ns());
+    #(HOLD_MEASUREMENTS * measurement_ns());
     check_true(busy === 1'b0 && done === 1'b1, $sformatf("after done and a held start: busy %b, done %b", busy, done));
     temp = saved;
   endtask
@@ -341,7 +405,7 @@ module ft_trim_search_tb;
     set_inputs(goal, 1'b0);
     scan(goal);
     begin_search();
-    pause = (FULL_MEASUREMENTS - 1) * (SETTLE + PERIODS - 1) * fastest_period_ns() * ($urandom(seed) % 1001) / 1000.0;
+    pause = (FULL_MEASUREMENTS - 1) * shortest_measurement_ns() * ($urandom(seed) % 1001) / 1000.0;
     #(pause);
     check_true(busy === 1'b1, "search ended before the reset");
     rst_n = 1'b0;
@@ -369,10 +433,13 @@ module ft_trim_search_tb;
 
   initial begin : stimulus
     read_settings();
+    code_held = held_code >= 0;
     #1;
-    goal = 20'($rtoi(PERIODS * TARGET_PERIOD_US * 1.0e3 / ref_period_ns + 0.5));
-    $display("ref_clk %0.6f MHz (period %0.3f ns), PERIODS %0d, SETTLE %0d, target %0d, %0.3f V, %0.1f C, model code %0d",
-             1.0e3 / ref_period_ns, ref_period_ns, PERIODS, SETTLE, goal, vdd, temp, model_code);
+    goal = 20'($rtoi(PERIODS * oscillator.target_us * 1.0e3 / ref_period_ns + 0.5));
+    $display("ref_clk %0.6f MHz (period %0.3f ns), PERIODS %0d, settle %0d, target %0d, %0.3f V, %0.1f C, model code %0d",
+             1.0e3 / ref_period_ns, ref_period_ns, PERIODS, settle, goal, vdd, temp, model_code);
+    $display("model: target %0.4f us, step time constant %0.1f us, share %0.2f; held at code %0d before the first search",
+             oscillator.target_us, oscillator.step_tau_us, oscillator.step_share, held_code);
 
     // Reset from power-up
     ref_cycles(2);
@@ -429,6 +496,8 @@ module ft_trim_search_tb;
     for (int index = 0; index < 29; index++) unknown_outputs += unknown_seen[index];
     $display("searches %0d full, %0d tracking; ties %0d; out of reach %0d; start rises while busy %0d; resets in a search %0d",
              full_searches, tracking_searches, ties, out_of_reach, restarts_ignored, resets_in_search);
+    $display("measurements %0d; worst count %0.4f %% off its settled value beyond a count; worst result %0.4f %% off the target",
+             measurements, 100.0 * worst_count_share, 100.0 * worst_result_share);
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -1,12 +1,13 @@
 import pytest
 
 import search_cosim
-from search_cosim import SearchError, largest_step, pin_code, search_events, search_figures, shim_reversals
+from search_cosim import (Settings, SearchError, largest_step, pin_code, read_settings, search_events, search_figures,
+                          shim_reversals)
 from signals import square
 
-SETTINGS = {"ref_mhz": 4.0, "periods": 4, "settle": 8, "target": 2000, "track": 0, "reset_code": 28}
+SETTINGS = {"ref_mhz": 4.0, "periods": 4, "settle": 4000, "target": 2000, "track": 0, "reset_code": 28}
 LOG = """Initial Transient Solution
-search: ref_mhz = 4.000, periods = 4, settle = 8, target = 2000, track = 0, reset_code = 28
+search: ref_mhz = 4.000, periods = 4, settle = 4000, target = 2000, track = 0, reset_code = 28
 search: trim 28 at 0.000 us
 search: trim 32 at 10.625 us
 Error: time reversal (0.001418875->0.001418800556) in Icarus Shim VPI!
@@ -34,8 +35,8 @@ def test_events_of_a_known_log():
 
 
 @pytest.mark.parametrize("change", [
-    ("search: ref_mhz = 4.000, periods = 4, settle = 8, target = 2000, track = 0, reset_code = 28\n", ""),
-    ("settle = 8", "settle = 6"),
+    ("search: ref_mhz = 4.000, periods = 4, settle = 4000, target = 2000, track = 0, reset_code = 28\n", ""),
+    ("settle = 4000", "settle = 40"),
     ("target = 2000", "target = 2100"),
     ("search: done at 12100.625 us, code 28, error -6\n", ""),
     ("search: trim 28 at 0.000 us\n", "search: trim 28 at 0.000 us\nsearch: done at 1.0 us, code 28, error 0\n"),
@@ -94,24 +95,51 @@ def search_table(after_period, vdd=1.8, period=125e-6, busy_from=10e-6, busy_to=
 
 
 def test_frequency_after_settling_and_search_time():
-    figures = search_figures(search_table(125e-6), 1.8)
+    figures = search_figures(search_table(125e-6), 1.8, 1000.0, 4)
     assert figures["freq_khz"] == pytest.approx(8.0, rel=2e-3)
     assert figures["search_ms"] == pytest.approx(2.99, abs=2e-3)
     assert figures["pin_code"] == 28
-    assert search_figures(search_table(250e-6), 1.8)["freq_khz"] == pytest.approx(4.0, rel=2e-3)
+    assert search_figures(search_table(250e-6), 1.8, 1000.0, 4)["freq_khz"] == pytest.approx(4.0, rel=2e-3)
+
+
+# The first 800 us after done run at 100 us, so a shorter settling takes some of them in.
+def test_frequency_is_taken_after_the_settling_time():
+    table = search_table(125e-6)
+    assert search_figures(table, 1.8, 500.0, 4)["freq_khz"] == pytest.approx(1e3 / 106.25, rel=2e-3)
+    assert search_figures(table, 1.8, 0.0, 4)["freq_khz"] == pytest.approx(10.0, rel=2e-3)
+    assert search_figures(table, 1.8, 1000.0, 8)["freq_khz"] == pytest.approx(8.0, rel=2e-3)
 
 
 def test_busy_that_never_falls_fails():
     table = search_table(125e-6)
     table["v(busy_a)"] = [1.8 if moment >= 10e-6 else 0.0 for moment in table["time"]]
     with pytest.raises(SearchError):
-        search_figures(table, 1.8)
+        search_figures(table, 1.8, 1000.0, 4)
 
 
 def test_too_few_periods_after_the_search_fails():
-    table = search_table(125e-6, stop=3.9e-3)
+    table = search_table(125e-6, stop=4.4e-3)
     with pytest.raises(SearchError):
-        search_figures(table, 1.8)
+        search_figures(table, 1.8, 1000.0, 4)
+    assert search_figures(table, 1.8, 1000.0, 2)["freq_khz"] == pytest.approx(8.0, rel=2e-3)
+
+
+# SETTINGS
+def test_settings_of_either_macro():
+    eight = read_settings([])
+    assert (eight.macro, eight.target, eight.settle, eight.periods) == ("foyertimer", 2000, 4000, 4)
+    assert eight.after == 8 + 4 + 3
+    variant = read_settings(["--macro", "foyertimer_32k", "--target-khz", "32.768", "--periods", "16"])
+    assert (variant.macro, variant.target, variant.settle, variant.periods) == ("foyertimer_32k", 1953, 4000, 16)
+    assert variant.after == 33 + 16 + 3
+    assert read_settings(["--settle-us", "500"]).settle == 2000
+
+
+@pytest.mark.parametrize("arguments", [["--macro", "foyer timer"], ["--periods", "0"], ["--target-khz", "0"],
+                                       ["--settle-us", "20000"]])
+def test_settings_out_of_range_fail(arguments):
+    with pytest.raises(SearchError):
+        read_settings(arguments)
 
 
 # DECK
@@ -120,5 +148,8 @@ def test_deck_thresholds_follow_the_supply(tmp_path):
     assert "adc_bridge in_low=0.81 in_high=0.81" in text
     assert "dac_bridge out_low=0 out_high=1.62" in text
     assert "stop when v(finish_a) > 0.81" in text
-    assert "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer" in text
+    assert "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer\n" in text
     assert text.count(" 1k\n") == 6
+    variant = search_cosim.deck(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "s.vvp", 1.8, 27, 0.995, 8000,
+                                "foyertimer_32k")
+    assert "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer_32k\n" in variant
