@@ -1,9 +1,10 @@
 current_design ft_wake_counter
 
 # CLOCK
-# The oscillator runs as fast as 74 us a period over trim codes and corners. The clock is
-# constrained at 50 us, which keeps about a third of that period in hand.
-set clk_period 50000
+# foyertimer runs as fast as 74 us a period over trim codes and corners, and foyertimer_32k as
+# fast as about 18 us. The clock is constrained at 12.5 us, which keeps about a third of the
+# shorter in hand.
+set clk_period 12500
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # The Schmitt trigger's output edge is at most 0.153 ns at its load.
