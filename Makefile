@@ -29,7 +29,7 @@ counter_tb:
 	mkdir -p build/counter_tb
 	SIGNOFF_DIR=build/counter_tb $(PYTHON) scripts/counter_tb.py
 
-# The trim search's bench over its whole matrix, as the search_tb bench runs it (about a minute).
+# The trim search's bench over its whole matrix, as the search_tb bench runs it (about two minutes).
 search_tb:
 	mkdir -p build/search_tb
 	SIGNOFF_DIR=build/search_tb $(PYTHON) scripts/search_tb.py

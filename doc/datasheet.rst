@@ -79,8 +79,10 @@ start           input      Level, synchronised. A search starts on its rise, and
                            search is ignored
 track           input      Static. Low: full search. High: tracking re-trim from the present code
 osc_clk         input      foyertimer clk, synchronised by two flops; its rising edges are counted
-target[19:0]    input      ref_clk cycles expected in PERIODS oscillator periods at 8 kHz, held
-                           while a search runs
+target[19:0]    input      ref_clk cycles expected in PERIODS oscillator periods at the target
+                           frequency, held while a search runs
+settle[15:0]    input      ref_clk cycles waited at a new code before its count starts, at least
+                           1 ms, held while a search runs
 trim[5:0]       output     To the macro's trim pins. The code under test during a search, then
                            the result, held until the next search. RESET_CODE after reset
 busy            output     High from the synchronised start rise until the result
@@ -91,8 +93,7 @@ error[20:0]     output     Signed count minus target at the result, for the test
 ==========  =======  ==================================================================
 Parameter   Default  Description
 ==========  =======  ==================================================================
-PERIODS     4        Oscillator periods in one count
-SETTLE      8        Rising edges of osc_clk waited at a new code before its count starts
+PERIODS     4        Oscillator periods in one count, 16 for foyertimer_32k
 RESET_CODE  28       trim after reset, the centre of the range at tt
 ==========  =======  ==================================================================
 
@@ -294,7 +295,7 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - M
    * - Counter bench failures, checks made
      -
-     - 0, 869488
+     - 0, 869499
      -
      -
      - 0, at least 100
@@ -327,7 +328,7 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      -
      - 0
      - F
-   * - Frequency after the trim search, 4 MHz reference, 4 periods, SETTLE 8
+   * - Frequency after the trim search, 4 MHz reference, 4 periods, 1 ms settling
      - 7.970
      - 8.016
      - 8.016
@@ -335,9 +336,9 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - 7.92 to 8.08 (own)
      - C
    * - Trim search time, full search
-     - 11.48
-     - 12.14
-     - 12.45
+     - 12.26
+     - 12.51
+     - 12.74
      - ms
      -
      - C
@@ -347,7 +348,11 @@ min and max are empty. The jitter is estimated from .noise of the whole macro wi
 charging, and the leakage share lies below the simulator's current resolution, so only its pass
 is meaningful.
 
-All figures are from the clean-clone CI run (``.ci/run``) of commit aa9f8f3, which took 21.6
+The counter bench's checks and the trim search's two rows come from runs at commit ce66331, named
+in the sections Wake counter and Trim, because the model and the settling changed after the CI run
+below. The counter's flow gave the same figures with its 12.5 us clock.
+
+All other figures are from the clean-clone CI run (``.ci/run``) of commit aa9f8f3, which took 21.6
 minutes on 8 cores. Every configuration ended SIGNOFF PASS: ``signoff/foyertimer.toml`` (the rows
 above, the trim search's own rows and the five planted faults), ``signoff/foyertimer_macro.toml`` (DRC, flat LVS, the LEF,
 the macro's area of 43,143 um2 against 45,000, and the macro at code 28 at 8.02, 6.36 and 9.83
@@ -423,32 +428,41 @@ Production trim
 
 A part is trimmed by ft_trim_search against the tester's reference clock. Connect trim[5:0] to
 the macro's trim pins and the macro's clk, after its standard-cell load, to osc_clk. Set target
-to the ref_clk cycles in PERIODS periods of 8 kHz,
+to the ref_clk cycles in PERIODS periods of the target frequency, and settle to the cycles in
+1 ms,
 
-    target = round(f_ref x PERIODS / 8 kHz),
+    target = round(f_ref x PERIODS / f_target),    settle = ceil(f_ref x 1 ms),
 
-which is 2,000 at 4 MHz and 4 periods, and raise start with track low. Each measurement leaves
-the code for SETTLE rising edges of osc_clk and then counts ref_clk cycles across PERIODS periods.
-A count above target means the period is long, and the frequency rises with the code, so the bit
-under test stays set. The search sets trim5 first and works down to trim0. Successive
-approximation ends on the code c below the crossing, up to a whole step off, so c and c + 1 are
-then both measured and the one whose count is nearer the target is kept (the lower on a tie).
-done rises with the result, trim and error hold until the next start, and the code can be read
-from trim and written to the part's fuses or non-volatile memory.
+which are 2,000 and 4,000 at 4 MHz and 4 periods of 8 kHz. foyertimer_32k takes PERIODS 16, so
+that its count spans about the same time (1,953 at 4 MHz). Raise start with track low. Each
+measurement waits settle cycles from the code change and then counts ref_clk cycles across
+PERIODS periods from the next rising edge of osc_clk. A count above target means the period is
+long, and the frequency rises with the code, so the bit under test stays set. The search sets
+trim5 first and works down to trim0. Successive approximation ends on the code c below the
+crossing, up to a whole step off, so c and c + 1 are then both measured and the one whose count
+is nearer the target is kept (the lower on a tie). done rises with the result, trim and error hold
+until the next start, and the code can be read from trim and written to the part's fuses or
+non-volatile memory.
 
-A search makes eight measurements of SETTLE + PERIODS periods and about one more to align, about
-12 ms at 8 kHz with the defaults. The result lies within half a local code step and one count of
-8 kHz, at most about 0.65 % at the ends of the range. The count's resolution is one reference
-cycle in PERIODS periods (0.05 % at 4 MHz and 4 periods). A stopped oscillator ends each
-measurement when a 20-bit timer fills, so a search always ends, on code 63 with the largest error.
+A search makes eight measurements of the settling time, up to a period to align and PERIODS
+periods, about 12.5 ms with the defaults at either frequency. The result lies within half a local
+code step and one count of the target, at most about 0.65 % at the ends of the range. The count's
+resolution is one reference cycle in PERIODS periods (0.05 % at 4 MHz and 4 periods). A stopped
+oscillator ends each measurement when a 20-bit timer fills, so a search always ends, on code 63
+with the largest error.
 
-SETTLE is sized from a transistor run of the largest code step (``code_step`` bench, X): the
-macro is settled at code 0 or 63 and stepped to the other end. The count over 4 periods that
-starts 8 edges after the step is within 0.004 % (tt), 0.003 % (ss_cold) and 0.027 % (ff_hot) of
-the settled period, against one count (0.05 %, own row search_settle). At ff_hot, whose periods are
-the shortest, single periods stay outside one count until the ninth edge. The runs are
-``signoff sim signoff/foyertimer.toml code_step --corner tt,ss_cold,ff_hot`` at commit a081633, and
-the CI run of aa9f8f3 gave the same figures.
+The settling is timed by the reference, because the mirror gate lines take the same time to
+settle at either frequency. Eight periods, the rule of the first design, are 1 ms at 8 kHz but
+only 244 us at 32.768 kHz. The time is sized from a transistor run of the largest code step
+(``code_step`` bench, X): the macro is settled at code 0 or 63 and stepped to the other end. The
+leg current overshoots its new value and returns to it, so the periods run short after the step
+up and long after the step down (after one short period at the start of the step down), and every
+period is within one count of the settled one 0.6 to 0.9 ms after the step. The count over 4
+periods that starts at the first rising edge 1 ms after the step is within 0.0008 % (tt),
+0.0022 % (ss_cold) and 0.0015 % (ff_hot) of the settled period, against one count (0.05 %, own
+row search_settle). Eight edges gave 0.004 %, 0.003 % and 0.027 % in the CI run of aa9f8f3. The
+runs are ``signoff sim signoff/foyertimer.toml code_step --corner tt``, and the same at ss_cold and
+ff_hot, on the circuit of commit 3f4d133.
 
 Field re-trim
 ~~~~~~~~~~~~~
@@ -464,59 +478,73 @@ Search on the macro
 
 The search was run on the whole extracted macro with the RTL in one ngspice run (C: the logic in
 Icarus through ngspice's d_cosim, the macro as in X). The reference clock is 4 MHz, with PERIODS 4
-(2,000 counts) and SETTLE 8. The trim outputs reach the trim pins through bridges with 1 ns edges
-and 1 kOhm, and osc_clk is taken after the load inverter. Each corner runs at its own supply and
-temperature, so ss_cold and ff_hot show a re-trim at 0 C and 70 C. The frequency after the search
-is measured on the macro's clk over 4 periods after 8 more, once the last code step has settled.
-The operating point is solved with the trim pins low, so the first measurement follows a step from
-code 0 to 32.
+(2,000 counts) and settle 4,000 (1 ms). The trim outputs reach the trim pins through bridges with
+1 ns edges and 1 kOhm, and osc_clk is taken after the load inverter. Each corner runs at its own
+supply and temperature, so ss_cold and ff_hot show a re-trim at 0 C and 70 C. The frequency after
+the search is measured on the macro's clk as the search measures it, over 4 periods from the first
+rising edge 1 ms after done. The operating point is solved with the trim pins low, so the first
+measurement follows a step from code 0 to 32.
 
 ========================  ======  =====  =====  =====  ========  =========  ===========
 Run                       Supply  Temp   Start  Code   After     Search     Count
                           V       C      code   found  kHz       ms         error
 ========================  ======  =====  =====  =====  ========  =========  ===========
-tt, full search           1.80    27     28     28     8.0157    12.135     -4
-ss_cold, full search      1.62    0      28     56     7.9982    12.448     0
-ff_hot, full search       1.98    70     28     7      7.9696    11.483     +7
-tt, tracking re-trim      1.80    27     30     28     8.0157    5.906      -4
+tt, full search           1.80    27     28     28     8.0157    12.505     -4
+ss_cold, full search      1.62    0      28     56     7.9983    12.744     +1
+ff_hot, full search       1.98    70     28     7      7.9696    12.255     +8
+tt, tracking re-trim      1.80    27     30     28     8.0157    6.403      -4
 ========================  ======  =====  =====  =====  ========  =========  ===========
 
 Every result lies within 1 % of 8 kHz (own row search_freq), the worst 0.38 % low at ff_hot. The
 tracking run moved the code one step at a time (30, 29, 28, 27, then back to 28; own rows
 search_track_freq and search_track_step). These figures are from ``signoff sim
-signoff/foyertimer.toml search_cosim --corner tt,ss_cold,ff_hot`` at commit a9a7408, and the CI
-run of aa9f8f3 gave the same figures.
+signoff/foyertimer.toml search_cosim --corner tt``, and the same at ss_cold and ff_hot, at commit
+ce66331. With eight settling edges (CI run of aa9f8f3) the codes were the same, the frequencies
+within 0.01 %, and the searches took 0.3 to 0.8 ms less.
 
 A 27 C trim leaves the part up to 3.30 % (tt) and 3.84 % (ff_hot) off over 0 to 70 C and the
 supply range (temp_dev). Re-trimmed at 0 C and 1.62 V on an ss part, and at 70 C and 1.98 V on an
 ff part, it runs within 0.02 % and 0.38 % of 8 kHz, which is the resolution of the trim itself.
 
-When ngspice takes back a rejected time step, the Icarus side stays ahead by up to 79 ns in these
+When ngspice takes back a rejected time step, the Icarus side stays ahead by up to 70 ns in these
 runs, and the shim prints a time reversal error and goes on. An osc_clk edge then reaches the
 logic late by at most that gap, under one 250 ns reference cycle, so a count can be one high or
-low. The runs print how often this happened (2 to 11 times a run).
+low. The runs print how often this happened (4 to 7 times a run).
 
 Logic
 ~~~~~
 
 The self-checking bench (L, ``tb/ft_trim_search_tb.sv``) runs the search around the timed model
-over 33 runs: tt, ss_cold and ff_hot characterised from the transistor periods of the trim curve,
-mismatch offsets of -1.8, 0 and +1.8 % (three sigma) and offsets that put 8 kHz out of reach at
-either end, supplies and temperatures at their extremes, reference clocks of 1, 4, 13 and 32 MHz,
-and both modes, with tracking started two to five codes off on either side. Every result is
-checked against a scan of the model's 64 codes, and the nearest code must be found exactly unless
-two codes lie within two counts of the same distance (3 such ties in 227 searches). It also checks
-that a start during a search is ignored, that the result holds after done while the temperature
-moves, that tracking moves one code at a time, that a reset in the middle of a search leaves no
-output unknown, and that a stopped oscillator ends the search on code 63. It made 2432 checks with
-no failure and no unknown output (``make search_tb`` at commit a863e34, and the same in the CI run
-of aa9f8f3). The planted slip search_bit_wrong_side, which keeps the bit on the wrong side of the
-compare, is caught by it.
+over 52 runs at both targets: 8 kHz with PERIODS 4 (2,000 counts at 4 MHz) and 32.768 kHz with
+PERIODS 16 (1,953), each with a settle of 1 ms. The corners tt, ss_cold and ff_hot are
+characterised from the transistor periods of the trim curve, which for 32.768 kHz are scaled by
+30.5176 / 125 until the variant's own curve exists. The runs take mismatch offsets of -1.8, 0
+and +1.8 % (three sigma) and offsets that put the target out of reach at either end, supplies and
+temperatures at their extremes, reference clocks of 1, 4, 13 and 32 MHz, and both modes, with
+tracking started two to five codes off on either side. The model follows every code step with its
+step response. Seven runs take a part that sat at code 0 and put its target at code 29.5 or 32.7,
+under the model's overshoot and under a lag of 180 us behind the step.
+
+Every result is checked against a scan of the model's 64 codes, and the nearest code must be
+found exactly unless two codes lie within two counts of the same distance (13 such ties in 360
+searches). Every result within reach must lie within 1 % of the target, and the worst was 0.68 %
+at 8 kHz and 0.46 % at 32.768 kHz. Every count must start settle cycles or more after its code
+change and lie within one count and 0.05 % of the settled count at its code, and the worst lay
+0.018 % beyond one count. The bench also checks that a start during a search is ignored, that
+the result holds after done while the temperature moves, that tracking moves one code at a time,
+that a reset in the middle of a search leaves no output unknown, and that a stopped oscillator
+ends the search on code 63. It made 11073 checks with no failure and no unknown output (``make
+search_tb`` at commit ce66331). With a settle of 244 us, eight periods at 32.768 kHz, every run of
+the short set in the project's tests fails, and the part at code 29.5 under the lag ends on code
+32, 2.2 % off. The planted slips search_bit_wrong_side, which keeps the bit on the wrong side of the
+compare, and search_settle_edges, which counts the settling as eight oscillator edges, are caught
+by it.
 
 The stock OpenROAD flow on sky130hd (F) places and routes ft_trim_search with ref_clk at 32 MHz,
-timed at the counter's slow and fast corners with a 5 % derate: setup slack 7.957 and 9.452 ns,
-hold slack 0.146 and 0.113 ns, no router violation, in a 159 by 159 um die (CI run of aa9f8f3).
-The note on the logic flow has its settings and constraints.
+timed at the counter's slow and fast corners with a 5 % derate: setup slack 7.959 and 9.453 ns,
+hold slack 0.134 and 0.105 ns, no router violation, in a 165.4 by 165.4 um die (``signoff sim
+signoff/foyertimer.toml search_flow --corner tt`` at commit ce66331). The note on the logic flow has
+its settings and constraints.
 
 Model's trim fit
 ~~~~~~~~~~~~~~~~
@@ -526,17 +554,19 @@ T = T0 + K / r, with r = 0.70 + 0.01 code, closely enough over eight codes to se
 four period measurements at 1.8 V and 27 C:
 
 1. Measure the period at codes 0 and 63. Fit T0 and K through the two points, and take the code
-   c that gives 125 us, rounded to the nearest code.
+   c that gives the target period (125 us, or 30.5176 us for foyertimer_32k), rounded to the
+   nearest code.
 2. Measure the period at c - 4 and c + 4. Near either end the pair is moved inward so that it stays
-   eight codes apart (0 and 8, or 55 and 63).
-3. Fit T0 and K again through the second pair, and take the code for 125 us from that fit, rounded
-   and clamped to 0 to 63. This is the trim code.
+   eight codes apart: a first code from 0 to 4 takes 0 and 8, and one from 59 to 63 takes 55
+   and 63.
+3. Fit T0 and K again through the second pair, and take the code for the target from that fit,
+   rounded and clamped to 0 to 63. This is the trim code.
 
 A first fit alone misses by about 0.4 %, because the trip voltage rises with the logarithm of the
 leg current, so the law bends over the whole range. ``model/ft_trim_fit.sv`` holds the fit and
 the code choice. Each period should be averaged over 16 or more periods of clk, which brings the
-estimated jitter of 0.057 % rms a period under 0.02 %. The codes chosen at the corners were 28 (tt), 55 (ss_cold) and
-4 (ff_hot).
+estimated jitter of 0.057 % rms a period under 0.02 %. char prints the chosen code at each corner
+as trim_code: 28 (tt), 55 (ss_cold) and 4 (ff_hot).
 
 Start-up and settling
 ---------------------
@@ -562,6 +592,23 @@ code. The cold and hot slopes are the changes from 27 C to 0 C and to 70 C, at 1
 bench passes these figures from its own transistor runs at each corner as plusargs, and the
 defaults are the tt figures, so that the model runs alone.
 
+The target period is the parameter TARGET_PERIOD_US (125 us, or 30.5176 us for foyertimer_32k) or
+the plusarg +target_us, and the model chooses its code for it. At another target the default
+periods are the 8 kHz figures scaled to it, until char has run on the variant's extraction.
+
+After a code step the ratio does not jump to the new code's. The transistors' leg current
+overshoots its new value and returns to it, and the model follows
+
+    r(t) = r_new + s (r_old - r_new) exp(-t / tau)
+
+from the step, with s = -1 (the whole step as overshoot) and tau = 170.4 us. That pair bounds the
+code_step runs above: at ff_hot no shorter time constant keeps the model at least as far off as
+the transistors in every period after a step between codes 0 and 63 (111.8 us at tt and 100.5 us
+at ss_cold). Once the first period after the step has passed, the transistors' periods decay with
+85 to 125 us. The plusargs +step_tau_us and +step_share set other values, and s = +1 lags behind
+the step instead. While a step decays, the phase is integrated in slices of a quarter time
+constant.
+
 char runs the model in Icarus and compares its timed period with the transistors at the same
 points. At the trim point the model must agree within 0.3 %. Away from it, model_err_max_pct is
 taken over the four points at 1.62 or 1.98 V and 0 or 70 C, which set no parameter of the model.
@@ -586,8 +633,9 @@ Away from the chosen code the model runs long, because the trip voltage rises wi
 of the leg current and T0 + K / r has no term for it.
 
 The model is valid from 1.62 to 1.98 V and 0 to 70 C. The supply and temperature terms are
-linear on each side of 27 C, and a change of vdd, temp or trim acts at the next half period. An
-unknown trim bit drives clk unknown until the trim is known again.
+linear on each side of 27 C. A change of vdd or temp acts at the next half period, or the next
+slice while a step decays, and a change of trim acts at once. An unknown trim bit drives clk
+unknown until the trim is known again.
 
 The model's clk toggles every half period, so its duty is 50 %. The macro's clk is low while
 stage 0 is on, one third of the period, and high for the other two thirds (66.2 % high at tt, X,
@@ -615,17 +663,23 @@ because an 8 kHz synchroniser misses a short pulse:
 While en is low the count is held at zero. rst_n is asserted at once and released through a
 two-stage synchroniser, so the counter starts two clk edges after rst_n rises.
 
+The counter runs on either macro's clock. The longest interval, 65535, gives a wake-up every
+65536 periods, 8.19 s at 8 kHz and 2.000 s at 32.768 kHz.
+
 The self-checking bench (L, ``tb/ft_wake_counter_tb.sv``) runs the counter on the model at tt.
 It compares every output against its own reference of the rules above at every period, and reads
 count_gray from a drifting 33 kHz clock. It covers interval changes while running, en and irq_clr
 pulses shorter than one period and held ones, clears on, before and after a wake-up edge,
-intervals 0, 1, 9 and 65535, overrun, and rst_n in the middle of an interval. It made 869488
-checks with no failure, and no output was unknown after reset. The planted slip
-counter_clear_level (irq cleared on the level of irq_clr) gave 322 failures, and nine more slips
-in the project's tests are all caught.
+intervals 0, 1, 9 and 65535, overrun, and rst_n in the middle of an interval. A second counter
+on a model of foyertimer_32k runs interval 65535 twice, and each wake-up must come 65536 periods
+and 2 s within 1 % after the last (1.9955 s at the model's code 28). It made 869499 checks with
+no failure, and no output was unknown after reset (``make counter_tb`` at commit ce66331). The
+planted slip counter_clear_level (irq cleared on the level of irq_clr) gave 322 failures, and
+nine more slips in the project's tests are all caught.
 
 The stock OpenROAD flow on sky130hd (F, ``flow/``) places and routes the counter in an 87 by 87 um
-die at 35 % utilisation, with a 50 us clock, below the 74 us shortest period over trim and
-corners. It is timed at ss, 1.60 V, -40 C and at ff, 1.95 V, -40 C with a 5 % derate: setup slack
-8.42 and 9.52 ns, hold slack 0.338 and 0.179 ns, no router violation. The note on the counter
-flow has its settings.
+die at 35 % utilisation, with a 12.5 us clock, below the shortest period of either macro over trim
+and corners (74 us, and about 18 us at 32.768 kHz). It is timed at ss, 1.60 V, -40 C and at ff,
+1.95 V, -40 C with a 5 % derate: setup slack 8.42 and 9.52 ns, hold slack 0.338 and 0.179 ns, no
+router violation (the same at 50 us and at 12.5 us, ``signoff sim signoff/foyertimer.toml
+counter_flow --corner tt`` at commit 5d3311a). The note on the counter flow has its settings.

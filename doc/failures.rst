@@ -362,7 +362,20 @@ Settling judged period by period
    gate lines settle in about the same absolute time at every corner. The search decides on the
    count over 4 periods, and that count was within 0.028 % of the settled one at eight edges
    (``signoff sim signoff/foyertimer.toml code_step --corner ff_hot``, with the first window
-   below). SETTLE stays 8, and the row search_settle judges the count against one count.
+   below). SETTLE stayed 8, and the row search_settle judges the count against one count. The
+   settling is now timed in reference cycles (the next note).
+
+Settling counted in oscillator periods
+   Eight settling periods are 1 ms at 8 kHz but 244 us at 32.768 kHz, while the gate lines take the
+   same time at either frequency. The search therefore waits a settle input of ref_clk cycles (1
+   ms) from each code change, and the model follows a code step with a first-order response, so
+   that search_tb can see a count that starts too early. The design review (Review of the 32.768
+   kHz variant) assumed a lag of about 180 us behind the step. The code_step runs show the opposite
+   sign: the leg current overshoots the new code's value (periods up to 18 % short after the step
+   up to code 63) and decays with 85 to 125 us, after one short period of lag at the start of the
+   step down. The model takes the whole step as overshoot with the 170.4 us that bounds every
+   period of the three corners. With a settle of 244 us, search_tb fails at both targets, and a
+   part at code 29.5 searched from code 0 under the review's lag ends on code 32, 2.2 % off.
 
 Code step window at ss_cold
    The first code_step window of 3.3 ms held 14 whole periods after the step at ss_cold, where

@@ -69,8 +69,9 @@ Wake counter
 =======================  ====================================  =====================================
 Setting                  Value                                 Reason
 =======================  ====================================  =====================================
-Clock                    50 us                                 The oscillator runs as fast as
-                                                               74 us over trim and corners
+Clock                    12.5 us                               foyertimer runs as fast as 74 us
+                                                               over trim and corners, and
+                                                               foyertimer_32k as about 18 us
 Floorplan                35 % utilisation, square,             87 by 87 um die for 201 cells,
                          placement density 0.55                with room for hold buffers
 =======================  ====================================  =====================================
@@ -95,8 +96,11 @@ ref_clk driver           clkbuf_2                              Arrives through t
                                                                buffers
 Data input driver        buf_2                                 As the counter's
 Output load              10 fF                                 As the counter's
-Floorplan                35 % utilisation, square,             159 by 159 um die for 997 cells
+Floorplan                35 % utilisation, square,             165 by 165 um die for 1047 cells
                          placement density 0.55                after synthesis
+Pins                     top and bottom edges                  On the left and right edges the
+                         (PLACE_PINS_ARGS)                     met3 pins fell within spacing of
+                                                               a met4 strap's via pads
 =======================  ====================================  =====================================
 
 The ports are constrained as follows:
@@ -105,10 +109,10 @@ The ports are constrained as follows:
   and osc_clk go straight into two-flop synchronisers. These four have their hold checks cut and a
   10 ns bound in place of their setup and recovery checks, which keeps the wire to the first flop
   short. osc_clk is timed as data, since the block counts its edges on ref_clk.
-- target is set before start and held while a search runs. The synchronised rise of start acts
-  three ref_clk cycles later, and no count is compared with target until SETTLE + PERIODS
-  oscillator periods after that. Its paths through the comparison have their hold checks cut and
-  are bounded by one ref_clk period, as if target came from a register.
+- target and settle are set before start and held while a search runs. The synchronised rise of
+  start acts three ref_clk cycles later, and neither is compared with a count until a code has
+  been launched after that. Their paths through the comparisons have their hold checks cut and are
+  bounded by one ref_clk period, as if they came from registers.
 - Every output is registered. trim drives the oscillator's trim inputs, which have no clock, and
   trim and error are held from the rise of done until the next start, so the tester or the SoC
   reads them once it has seen done. The outputs have their hold checks cut and a 10 ns bound from
@@ -142,30 +146,33 @@ counter's come from ``make flow`` (``bash flow/run.sh build/flow``) on this mach
 ``signoff sim signoff/foyertimer.toml counter_flow`` printed the same six values.
 
 The trim search's come from the search_flow bench (``bash flow/run.sh build/search_flow
-ft_trim_search``, also ``make search_flow``) in the clean-clone CI run of commit aa9f8f3, which
-met every flow_* and search_flow_* row and printed the counter's six values below again.
+ft_trim_search``, also ``make search_flow``) at commit ce66331, run alone with ``signoff sim
+signoff/foyertimer.toml search_flow --corner tt``, which met every search_flow_* row. The
+counter's six values were printed again by ``signoff sim signoff/foyertimer.toml counter_flow
+--corner tt`` with its 12.5 us clock at commit 5d3311a.
 
 =======================  ===========  ===========  =================================================
 Figure                   Counter      Trim search  Trim search's worst path
 =======================  ===========  ===========  =================================================
-setup_slack_slow_ns      8.419        7.957        trim[2] register to its output port, 10 ns bound
-hold_slack_slow_ns       0.338        0.146        removal at cycles[3] from the reset synchroniser
-setup_slack_fast_ns      9.518        9.452        trim[2] register to its output port, 10 ns bound
-hold_slack_fast_ns       0.179        0.113        removal at start_sync[0] from the reset synchroniser
+setup_slack_slow_ns      8.419        7.959        trim[3] register to its output port, 10 ns bound
+hold_slack_slow_ns       0.338        0.134        removal at done from the reset synchroniser
+setup_slack_fast_ns      9.518        9.453        trim[3] register to its output port, 10 ns bound
+hold_slack_fast_ns       0.179        0.105        removal at done from the reset synchroniser
 derate_pct               5.000        5.000        both corners, late and early
 route_violations         0            0
 =======================  ===========  ===========  =================================================
 
-For the counter, the worst register-to-register setup slack is 49992 ns at the slow corner. The
+For the counter, the worst register-to-register setup slack is 12492 ns at the slow corner. The
 clock tree holds nine clkbuf_16 buffers and seven dummy loads, and hold repair after clock tree
 synthesis inserted one buffer. The run took 77 s of wall time on two threads, of which detailed
 routing took 14 s.
 
-For the trim search, the worst register-to-register setup slack at the slow corner is 15.245 ns,
-from count[0] through the comparison with target to trim[0]. The netlist has 124 registers
-(120 dfrtp_1 and 4 dfstp_1), and the cells take 10,340 um2, 43 % of the 159.4 by 159.4 um die.
-The flow and both timing sessions took 180 s of wall time on two threads in that CI run, beside
-the other benches.
+For the trim search, the worst register-to-register setup slack at the slow corner is 15.475 ns,
+from count[0] through the comparison with target to error[2]. The netlist has 123 registers
+(119 dfrtp_1 and 4 dfstp_1), and the cells take 11,287 um2, 43 % of the 165.4 by 165.4 um die.
+The flow and both timing sessions took 177 s of wall time on two threads. A first run with the
+pins on all four edges left eight met3 spacing violations between VDD and error pins on the right
+edge, which 20 iterations of the detailed router did not clear in 15 minutes.
 
 Limits of the analysis
 ----------------------

@@ -15,7 +15,7 @@ TOP = "ft_trim_search_tb"
 CURVE = Path("doc/data/trim_curve.csv")
 CURVE_COLUMNS = ["corner", "code", "vdd", "temp", "period_us"]
 
-# The curve holds the 8 kHz macro's periods. foyertimer_32k runs on them scaled by 125 / 30.5176
+# The curve holds the 8 kHz macro's periods. foyertimer_32k runs on them times 30.5176 / 125
 # until char has run on the variant's own extraction.
 CURVE_PERIOD_US = 125.0
 CURVE_VDD = 1.8
@@ -125,7 +125,7 @@ MATRIX = [
 
     # FROM CODE 0
     # A part that sat at code 0 and is searched from there, with its target at code 29.5 or 32.7.
-    # The model's step response overshoots as the transistors do, and the plan's assumed lag of
+    # The model's step response overshoots as the transistors do, and the design review's lag of
     # 180 us behind the step is run as well.
     Run("tt", 0.0, 1.8, 27, 4, 3, point=29.5, held_code=0, **VARIANT),
     Run("tt", 0.0, 1.8, 27, 4, 3, point=29.5, held_code=0, step=(180.0, 1.0), **VARIANT),
