@@ -89,7 +89,7 @@ def say(text):
 
 
 def ratio(code):
-    # sizes the transient windows only; the fit and the code choice are in ft_trim_fit
+    # for windows and bench settings; the fit and the code choice are in ft_trim_fit
     return 0.70 + 0.01 * code
 
 

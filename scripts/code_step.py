@@ -6,6 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from char import ratio  # noqa: E402
 from waveform import WaveformError, crossings, periods, read_table  # noqa: E402
 
 # SEARCH SETTINGS
@@ -20,10 +21,6 @@ PERIODS_AFTER_SETTLING = 4
 
 # The deck steps between the end codes.
 CODE_LOW, CODE_HIGH = 0, 63
-
-
-def ratio(code):
-    return 0.70 + 0.01 * code
 
 
 def count_tolerance(target_khz=TARGET_KHZ, periods=PERIODS, ref_mhz=REF_MHZ):

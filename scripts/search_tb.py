@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from char import ratio
 from icarus_bench import FIGURES, BenchError, compile_bench, parse_figures, simulate
 
 SOURCES = ["model/ft_trim_fit.sv", "model/ft_osc_model.sv", "rtl/ft_trim_search.sv", "tb/ft_trim_search_tb.sv"]
@@ -178,10 +179,6 @@ def corner_periods(curve, corner):
     if not periods or len(periods) < 2:
         raise BenchError(f"no transistor periods for corner {corner}")
     return periods
-
-
-def ratio(code):
-    return 0.70 + 0.01 * code
 
 
 def fit_pair(curve, run):

@@ -29,7 +29,7 @@ module ft_trim_search_tb;
 
   // What is left of a code step when its count starts may add 0.05 % (one count of 2,000), as the
   // search_settle row allows after the largest step.
-  localparam real STEP_SHARE = 5.0e-4;
+  localparam real RESIDUE_SHARE = 5.0e-4;
 
   // SETTINGS
   real         ref_mhz;
@@ -182,7 +182,7 @@ module ft_trim_search_tb;
   // Sampled on each ref_clk edge before it updates the logic. trim and launch rise on the same
   // edge, and a count of N cycles started N cycles before the edge that raises measured. Every
   // count must start settle cycles or more after its code change, and lie within a count and
-  // STEP_SHARE of the settled count at its code.
+  // RESIDUE_SHARE of the settled count at its code.
   int          cycle_number = 0;
   int          changed_cycle = 0;
   logic [19:0] counted;
@@ -208,7 +208,7 @@ module ft_trim_search_tb;
         settled_count = PERIODS * oscillator.period_us(int'(trim), vdd, temp) * 1.0e3 / ref_period_ns;
         count_share   = (magnitude(counted - settled_count) - COUNT_SWING) / settled_count;
         if (count_share > worst_count_share) worst_count_share = count_share;
-        check_true(magnitude(counted - settled_count) <= COUNT_SWING + STEP_SHARE * settled_count,
+        check_true(magnitude(counted - settled_count) <= COUNT_SWING + RESIDUE_SHARE * settled_count,
                    $sformatf("count %0d at code %0d is %0.3f %% off its settled %0.2f", counted, trim,
                              100.0 * (counted - settled_count) / settled_count, settled_count));
       end
@@ -245,7 +245,7 @@ module ft_trim_search_tb;
 
   task automatic check_result(input string mode, input logic [19:0] goal, output bit right);
     int  kept;
-    real excess, measured_error;
+    real excess, measured_error, result_share;
     right = 1'b0;
     check_true(!$isunknown(trim) && !$isunknown(error), $sformatf("%s search left trim %b, error %b", mode, trim, error));
     if ($isunknown(trim) || $isunknown(error)) return;
@@ -267,8 +267,9 @@ module ft_trim_search_tb;
       check_true(kept == (goal > ideal[0] ? 0 : CODES - 1),
                  $sformatf("%s search at target %0d, out of reach, ended at code %0d", mode, goal, kept));
     end else begin
-      if (magnitude(ideal[kept] / goal - 1.0) > worst_result_share) worst_result_share = magnitude(ideal[kept] / goal - 1.0);
-      check_true(magnitude(ideal[kept] / goal - 1.0) <= RESULT_SHARE,
+      result_share = magnitude(ideal[kept] / goal - 1.0);
+      if (result_share > worst_result_share) worst_result_share = result_share;
+      check_true(result_share <= RESULT_SHARE,
                  $sformatf("%s search at target %0d kept code %0d, %0.3f %% off", mode, goal, kept,
                            100.0 * (ideal[kept] / goal - 1.0)));
     end
@@ -361,7 +362,7 @@ module ft_trim_search_tb;
 
     wait_done(FULL_MEASUREMENTS, finished);
     made = measurements - measurements_before;
-    check_true(!osc_running || made == FULL_MEASUREMENTS - 1 || made == FULL_MEASUREMENTS,
+    check_true(made == FULL_MEASUREMENTS - 1 || made == FULL_MEASUREMENTS,
                $sformatf("full search made %0d measurements", made));
     right = 1'b0;
     if (finished) check_result("full", goal, right);
