@@ -5,12 +5,12 @@ from drawing import contact_column, cuts, label, mim, mim_contact, plate_to_vss,
 
 # SIZES
 # The 32.768 kHz variant keeps the floor plan and scales what sets the period: C_N and C_Q, the trip
-# device's W and L together, a shorter reset NMOS on n and a wider thyristor PMOS.
+# device's W and L together, and the reset NMOS on n, whose channel charge is a larger share of C_N.
 VARIANTS = {
     "8k": {"cell": "ft_ring", "trip_w": 10.0, "trip_l": 4.0, "thyristor_w": 2.0, "reset_l": 4.0,
            "q_cap": 16.0, "n_cap_w": 18.9, "n_cap_l": 18.06, "n_cap_l_first": 17.295},
-    "32k": {"cell": "ft_ring_32k", "trip_w": 5.0, "trip_l": 2.0, "thyristor_w": 4.0, "reset_l": 1.0,
-            "q_cap": 7.14, "n_cap_w": 8.4, "n_cap_l": 8.07, "n_cap_l_first": 7.718},
+    "32k": {"cell": "ft_ring_32k", "trip_w": 5.0, "trip_l": 2.0, "thyristor_w": 2.0, "reset_l": 2.0,
+            "q_cap": 7.05, "n_cap_w": 8.4, "n_cap_l": 7.87, "n_cap_l_first": 7.527},
 }
 VARIANT = VARIANTS[sys.argv[2] if len(sys.argv) > 2 else "8k"]
 
