@@ -412,24 +412,33 @@ ring_period bench on its schematic), unless a note names the macro's extraction.
 
 Charge from the reset NMOS
    With C_N, C_Q and the trip device scaled and the 8 kHz ring's other devices kept, the ring ran
-   at -3.7 %/V between 1.62 and 1.98 V at tt. The L 4 reset NMOS on n releases its channel
-   charge into n when its gate falls, which pulled n about 45 mV below ground at the start of
-   each ramp and took about 1.1 us of the 10 us stage to recover. That charge grows with VDD and
-   does not scale with C_N. The reset NMOS is L 1 (+0.86 %/V), and the thyristor PMOS and its
-   cut-off are W 4 for a faster snap (+0.29 %/V).
+   at -2.5 %/V between 1.62 and 1.98 V at tt. The L 4 reset NMOS on n leaves its channel charge
+   on n when its gate falls, which pulled n about 45 mV below ground at the start of each ramp
+   and took about 1.1 us of the 10 us stage to recover. That charge grows with VDD and does not
+   scale with C_N. At L 1 the slope was +1.8 %/V, and at L 2 it is -0.56 %/V. The macro's
+   reference and trim mirror add about +0.7 %/V, as in the 8 kHz macro.
+
+Supply slopes from runs at reltol 1e-4
+   The first sizing runs used the 8 kHz ring bench's settings (reltol 1e-4, 50 ns maximum step,
+   two periods). Their periods scattered by up to 0.16 %, as large as the whole 1.62 to 1.98 V
+   change, and they showed a W 4 thyristor PMOS flattening the slope to +0.29 %/V. Rerun at
+   a 25 ns step over six periods (ring_period on ft_ring_32k), W 4 made it steeper by 0.55 %/V, so the thyristor PMOS and its
+   cut-off stay W 2 as in the 8 kHz ring.
 
 Step error at a 30 us period
    The osc bench at reltol 1e-4 with a 50 ns maximum step gave single periods that scattered by
    0.16 % rms on the macro's extraction, and 0.025 % at 25 ns. At reltol 1e-5 and 100 ns they
    scatter by 0.004 % for the same run time as the 25 ns run, and the mean moves by 0.09 %. The
-   variant's period benches (osc, startup, reach) run at reltol 1e-5.
+   variant's osc, startup and reach benches run at reltol 1e-5, and ring_period at a 25 ns step
+   over six periods.
 
 Untrimmed frequency on the first extraction
    With C_N 8.6 by 8.25 um and C_Q 7.3 um the macro ran at 31.81 kHz at code 28 on its extraction
    at tt, 2.9 % below 32.768 kHz, because the unscaled routes and junctions on n and q are a
    larger share than in the 8 kHz macro (the ring alone ran 8.4 % below its schematic, against
-   3.1 % for the 8 kHz ring). Both capacitors were reduced by 4.3 % in area, to C_N 8.4 by
-   8.07 um (7.718 um for stage 0) and C_Q 7.14 um, which gives 32.63 kHz.
+   3.1 % for the 8 kHz ring). After the reset NMOS change both capacitors were set again on the
+   extraction, to C_N 8.4 by 7.87 um (7.527 um for stage 0) and C_Q 7.05 um, which gives
+   32.786 kHz (osc at tt).
 
 Drawing slips in ft_ring_32k
    The shorter trip device first kept the 8 kHz device's left edge, which put its gate pad's
