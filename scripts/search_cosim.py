@@ -317,6 +317,7 @@ def read_settings(arguments=None):
     parser.add_argument("--target-khz", type=float, default=Settings.target_khz)
     parser.add_argument("--periods", type=int, default=Settings.periods, help="oscillator periods in one count")
     parser.add_argument("--settle-us", type=float, default=Settings.settle_us, help="settling at each code")
+    parser.add_argument("--no-track", action="store_true", help="full search alone, no tracking re-trim at tt")
     options = parser.parse_args(arguments)
     settings = Settings(options.macro, options.target_khz, options.periods, options.settle_us)
     if not re.fullmatch(r"[a-z_][a-z0-9_]*", settings.macro, re.I):
@@ -324,16 +325,16 @@ def read_settings(arguments=None):
     if not (1.0 <= settings.target_khz <= 100.0 and 1 <= settings.periods <= 64
             and 0 <= settings.settle < 2 ** 16 and 0 < settings.target < 2 ** 20):
         raise SearchError(f"settings out of range: {settings}")
-    return settings
+    return settings, not options.no_track
 
 
 def main(arguments=None):
     started = time.monotonic()
     try:
-        settings = read_settings(arguments)
+        settings, tracking = read_settings(arguments)
         environment = read_environment(os.environ)
         runs = {"full": (False, CENTRE_CODE, START_US, FULL_MEASUREMENTS)}
-        if environment["corner"] == TRACK_CORNER:
+        if tracking and environment["corner"] == TRACK_CORNER:
             runs["track"] = (True, TRACK_START_CODE, TRACK_START_US, abs(TRACK_START_CODE - CENTRE_CODE) + 4)
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(runs)) as pool:
             futures = {name: pool.submit(run_search, environment["folder"], environment, settings, name, *run)

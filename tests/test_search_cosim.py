@@ -126,13 +126,16 @@ def test_too_few_periods_after_the_search_fails():
 
 # SETTINGS
 def test_settings_of_either_macro():
-    eight = read_settings([])
+    eight, tracking = read_settings([])
     assert (eight.macro, eight.target, eight.settle, eight.periods) == ("foyertimer", 2000, 4000, 4)
     assert eight.after == 8 + 4 + 3
-    variant = read_settings(["--macro", "foyertimer_32k", "--target-khz", "32.768", "--periods", "16"])
+    assert tracking
+    variant, tracking = read_settings(["--macro", "foyertimer_32k", "--target-khz", "32.768", "--periods", "16",
+                                       "--no-track"])
     assert (variant.macro, variant.target, variant.settle, variant.periods) == ("foyertimer_32k", 1953, 4000, 16)
     assert variant.after == 33 + 16 + 3
-    assert read_settings(["--settle-us", "500"]).settle == 2000
+    assert not tracking
+    assert read_settings(["--settle-us", "500"])[0].settle == 2000
 
 
 @pytest.mark.parametrize("arguments", [["--macro", "foyer timer"], ["--periods", "0"], ["--target-khz", "0"],
