@@ -292,3 +292,56 @@ Two lesser findings concern the trim search.
        the count crosses the target, and keeps the nearer of the last two.
      - search_track_freq and search_track_step (search_cosim at tt from two codes off),
        search_bench (both modes)
+
+Review of the 32.768 kHz variant
+--------------------------------
+
+The plan for foyertimer_32k was worked through by hand against the built 8 kHz macro before the
+variant was drawn. Four findings were taken in, and a fifth fault was found on the drawn 8 kHz
+macro in a 300-sample run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Eight settling periods are 244 us at 32.768 kHz, while the mirror gate lines settle in
+       about 180 us, so a trial after a large code step carries part of the old code's period
+       into its count and a search can end 2.5 codes off.
+     - misses a row
+     - The settling is counted in ref_clk cycles from each code change (the settle input, 1 ms).
+       The model follows a code step with a first-order response whose time constant is bounded
+       from the transistor step (code_step, 170 us at ff_hot). On the transistors the period
+       overshoots its new value rather than lagging.
+     - search_bench (both targets, with the response and the planted slip search_settle_edges),
+       search_freq on foyertimer_32k at tt, ss_cold and ff_hot, search_settle
+   * - The second trim fit through c - 4 and c + 4 leaves the code range for a first code below
+       4 or above 59, and the 8 kHz macro chose 4 at ff_hot.
+     - misses a row
+     - The pair is kept 8 codes apart inside 0 to 63, so it is 0 and 8 or 55 and 63 at the ends,
+       and char prints the chosen code (trim_code) at each corner of both macros.
+     - tests/test_trim_fit.py (first codes 0 to 5 and 58 to 63 at both targets), trim_freq
+   * - The jitter stretch is missed by the plan's own scaling, 0.057 % times the square root of
+       4.096, and no lever was named.
+     - misses a stretch row
+     - The .noise result is split by source. The shared bias chain's noise falls off behind the
+       mirror gate lines above 1 to 3 kHz, so a shorter period sees less of it, and the variant's
+       estimate is 0.079 %. Neither filtering nor a larger Ileg T was taken.
+     - jitter on foyertimer_32k (the split prints bias_share_pct and leg_share_pct)
+   * - The charge that does not scale (q and qb wiring and gates, n junctions, the restorer's
+       input) adds about 30 nW at 32.768 kHz, and the named lever reused nothing that could move.
+     - misses a stretch row
+     - The budget is taken from the netlist's loads (the power budget note). Gate-size levers on
+       q and qb were simulated in the ring and save under 7 nW together. The binding 500 nW is met
+       and the 250 nW stretch is not.
+     - power and power_blocks on foyertimer_32k, power_stretch (printed)
+   * - Sample 197 of a 300-sample osc run started from a false operating point (res_xhigh_po body
+       nodes at megavolts), ran for 21 minutes and gave no clock edge.
+     - times out CI
+     - Every bench solves its operating point by source stepping alone (``.options gminsteps=0
+       noopiter``), with no first Newton solve at full supply and no gmin stepping.
+     - tests/test_operating_point.py over every deck, sample 197 rerun (8.077 kHz in 13.6 s),
+       freq_sigma on both macros
