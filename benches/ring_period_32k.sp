@@ -26,7 +26,7 @@ xload clk 0 0 vload vload clkb sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(clk) v(vsup)
+save v(clk) v(vsup) v(xdut.n0) v(xdut.n1) v(xdut.n2)
 tran 5n 320u 0 0.025u
 let vmid = v(vsup)[0]/2
 
@@ -36,5 +36,10 @@ meas tran tstop when v(clk)=$&vmid rise=8
 let period = (tstop - tstart)/6
 let freq_khz = 1e-3/period
 echo "freq_khz = $&freq_khz"
+
+* TRIGGER NODES FOR THE FLIP TIME
+set wr_singlescale
+set wr_vecnames
+wrdata ring_nodes.txt v(clk) v(vsup) v(xdut.n0) v(xdut.n1) v(xdut.n2)
 .endc
 .end
