@@ -76,6 +76,7 @@ def test_reference_start_decks_solve_no_operating_point():
 def char_bench(tmp_path):
     bench = char.Bench.__new__(char.Bench)
     bench.header, bench.netlist, bench.folder, bench.res = tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "typ"
+    bench.macro = "foyertimer"
     return bench
 
 
