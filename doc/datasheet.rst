@@ -23,6 +23,8 @@ The IP is delivered as:
 - the trim search, ``rtl/ft_trim_search.sv``, which sets the trim code against a reference clock
   on a production tester or re-trims the part in the field against the radio's crystal clock,
   placed and routed by the same flow;
+- the hard macro foyertimer_32k, the same macro at 32.768 kHz with the same pins and area
+  (section foyertimer_32k);
 - a timed real-number model of the oscillator, ``model/ft_osc_model.sv``, for system simulation.
 
 None of the built views is committed. Each is made from the scripts by the make targets above.
@@ -417,6 +419,221 @@ white at about 3.6e-14 A/rtHz, so a shorter window raises the jitter by 1.40 rat
 square root of 4.096. The resistor's 4kT/R is added white, although in the circuit it passes the
 same gate lines, so its share at the shorter window is overstated. Note that the kit's model gives
 the leg about 0.64 of the full shot-noise density, the square root of 2 q Ileg, in this band.
+
+foyertimer_32k
+--------------
+
+foyertimer_32k is the same oscillator at 32.768 kHz, for an SoC that wants the customary sleep
+clock of a real-time counter or a radio's low-frequency clock. It has the same pins in the same
+places, the same supply and operating conditions, the same trim law (ratio 0.70 + 0.01 code) and
+the same output. ft_iref, ft_trim and ft_schmitt are the 8 kHz macro's cells, and only the ring
+differs. ft_ring_32k keeps the leg current and scales both capacitors and the trip device together,
+so the trip voltage and the temperature balance stay where they are:
+
+==========================  ==================  ==================
+Ring device                 ft_ring (8 kHz)     ft_ring_32k
+==========================  ==================  ==================
+C_N (cap_mim_m3_1, um)      18.9 by 18.06       8.4 by 7.87
+C_Q (cap_mim_m3_1, um)      16 by 16            7.05 by 7.05
+Trip NMOS                   W 10, L 4           W 5, L 2
+Reset NMOS on n             W 0.42, L 4         W 0.42, L 2
+==========================  ==================  ==================
+
+Stage 0's C_N is 4 % short in both rings, so the ring leaves the symmetric mode. The reset NMOS
+is shorter because its channel charge, left on n as it turns off, is four times the share of a
+stage's charge and sets the supply slope. Both capacitors were set on the macro's extraction, so
+that code 28 is the centre of the trim range at tt. The macro is 186.2 by 231.7 um (43,143 um2),
+the 8 kHz macro's floor plan with the smaller ring, and ``make layout`` and ``make lef`` write
+``build/gds/foyertimer_32k.gds`` and ``build/lef/foyertimer_32k.lef``.
+
+.. image:: foyertimer_32k_layout.png
+   :width: 60%
+
+The figures below come from ``signoff run signoff/foyertimer_32k.toml`` on commit e39be56, whose
+circuit and benches are those of the CI run named at the end of the section Characteristics. Every
+row is met, and the sources are those of the 8 kHz table (X, M, C). The after-trim rows are taken
+at 1.8 V and 27 C at each process corner with the code that the fit chooses there (28 at tt, 55 at
+ss_cold and 5 at ff_hot), and sweep 1.62 to 1.98 V and 0 to 70 C at that code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 9 9 9 8 18 9
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Frequency before trim, code 28
+     -
+     - 32.79
+     -
+     - kHz
+     - 31.13 to 34.41
+     - X
+   * - Frequency before trim, code 28, at each corner's supply and temperature
+     - 26.23
+     - 32.79
+     - 39.49
+     - kHz
+     -
+     - X
+   * - Frequency sigma over mean, 30 mismatch samples
+     -
+     - 0.58
+     -
+     - %
+     - at most 5
+     - X
+   * - Frequency after trim
+     - 32.770
+     - 32.770
+     - 32.855
+     - kHz
+     - 32.276 to 33.260
+     - X
+   * - Supply sensitivity after trim
+     - 0.54
+     - 0.78
+     - 1.14
+     - %/V
+     - at most 3
+     - X
+   * - Deviation after trim over 0 to 70 C and supply
+     - 3.13
+     - 4.04
+     - 4.81
+     - %
+     - at most 8
+     - X
+   * - Trim reach below 32.768 kHz at code 0
+     - 5.97
+     - 26.29
+     - 40.81
+     - %
+     - at least 0
+     - X
+   * - Trim reach above 32.768 kHz at code 63
+     - 6.09
+     - 31.86
+     - 67.89
+     - %
+     - at least 0
+     - X
+   * - Trim coverage of the corners plus three sigma (goal)
+     -
+     - 4.24
+     -
+     -
+     - at least 0
+     - X
+   * - Model period against transistors at the trim point
+     - 0.0004
+     - 0.034
+     - 0.034
+     - %
+     - at most 0.3
+     - M
+   * - Model period against transistors, 1.62 or 1.98 V with 0 or 70 C
+     - 0.046
+     - 0.046
+     - 0.068
+     - %
+     - at most 2
+     - M
+   * - Output edge, 10 to 90 %, at the load
+     - 0.082
+     - 0.096
+     - 0.131
+     - ns
+     - at most 1.5
+     - X
+   * - Total supply power, 1.8 V, 27 C
+     -
+     - 285.3
+     -
+     - nW
+     - at most 500 (stretch 250, missed)
+     - X
+   * - Start-up from a 100 us supply ramp
+     - 0.582
+     - 0.582
+     - 0.625
+     - ms
+     - at most 2
+     - X
+   * - Time until every period is within 0.1 % (own row)
+     - 0.945
+     - 0.945
+     - 0.976
+     - ms
+     - at most 2
+     - X
+   * - Thyristor PMOS leakage into n, 70 C, 1.98 V (own row)
+     - 1.1e-5
+     - 2.1e-5
+     - 4.1e-5
+     - % of Ileg
+     - at most 0.5
+     - X
+   * - Period jitter, rms, estimate from .noise (stretch)
+     -
+     - 0.079
+     -
+     - %
+     - at most 0.1
+     - X
+   * - Frequency after the trim search, 4 MHz, 16 periods, 1 ms settling
+     - 32.710
+     - 32.805
+     - 32.811
+     - kHz
+     - 32.440 to 33.096
+     - C
+
+The trim search on foyertimer_32k takes target 1,953 (16 periods of 32.768 kHz at 4 MHz) and
+settle 4,000. It found code 28 at tt (12.06 ms, count error -2), 55 at ss_cold (12.18 ms, -2) and
+9 at ff_hot (11.92 ms, +4), each at its corner's own supply and temperature. The tracking re-trim
+is shown on the 8 kHz macro only, because its logic is the same.
+
+Power by block at tt (X for the macro, each block from its own extraction for its share):
+
+==========================  ========  =============================================================
+Block                       Power nW  Note
+==========================  ========  =============================================================
+Reference (ft_iref)         54.1      As in foyertimer
+Trim mirror (ft_trim)       0.003     As in foyertimer
+Ring (ft_ring_32k)          218.4     The legs, the capacitors' recharge, and the unscaled q, qb and n
+                                      loads four times as often
+Restorer (ft_schmitt)       13.5      Its crowbar and edges at 32.768 kHz
+Sum of the blocks           285.9
+Macro (X)                   285.3     The blocks' sum lies within 0.21 % of it (own row power_blocks)
+==========================  ========  =============================================================
+
+The 250 nW stretch is missed by 35 nW. About 83 fF on each q and 51 fF on each qb are routes and
+gates that do not scale with C_Q (the note Power budget of the ring and the restorer), and the
+ring's supply current follows the charge on q and n closely. Smaller gates on q and qb were
+simulated on an earlier sizing of ft_ring_32k alone: a W 2 cut-off NMOS saved 4.1 nW and L 1 inverters 2.7 nW, while
+a weaker or later reset PMOS cost 0.3 to 7 nW. Together they would leave the stretch about 28 nW
+short, so the drawn stage was kept. The jitter stretch is met at 0.079 %. Its split by source
+(section Jitter by source) shows the shared bias chain at 50 % of the variance at this period,
+against 76 % at 8 kHz, because the gate lines filter its noise above 1 to 3 kHz, so neither a
+filter on the bias chain nor a larger Ileg T (about 40 nW more) was taken.
+
+Choosing a macro
+~~~~~~~~~~~~~~~~
+
+Both macros have the same pins, area, supply, trim and search, and both meet every row of the
+specification at their own frequency.
+
+- foyertimer (8 kHz) draws 247 nW, the lower power, and its jitter estimate is 0.057 %. Use it
+  when the wake interval is the only use of the clock.
+- foyertimer_32k (32.768 kHz) draws 285 nW. Use it where an RTC, a radio's low-frequency clock or
+  a standard 32.768 kHz counter needs that frequency, or where a finer wake-up resolution
+  (30.5 us) is needed. The 16-bit wake counter then reaches 2.0 s between wake-ups, against
+  8.2 s at 8 kHz.
 
 Pending and unmet
 -----------------

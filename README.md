@@ -14,6 +14,12 @@ simulation. A trim search in SystemVerilog sets the trim code against a referenc
 production tester or in the field against a radio's crystal clock, where its tracking mode
 re-trims the running part one code at a time.
 
+foyertimer_32k is the same macro at 32.768 kHz, the customary sleep clock of a real-time counter or
+a radio's low-frequency clock, with the same pins, area, supply, trim law and output. It reuses
+ft_iref, ft_trim and ft_schmitt cell for cell, and its ring, ft_ring_32k, keeps the leg current
+and scales both capacitors and the trip device together. It draws about 285 nW. The datasheet's
+section foyertimer_32k says which macro to choose.
+
 ![foyertimer macro, 186.2 by 231.7 um](doc/foyertimer_layout.png)
 
 The macro is 186.2 by 231.7 um (43,143 um2). ft_ring, the core, runs along the bottom with
@@ -50,8 +56,10 @@ capacitance.
 | ft_iref | 89.2 by 122.2 | 10,900 | resistor array of 44 folded strips, PMOS composites ABBA |
 | ft_trim | 65.2 by 149.4 | 9,744 | 5 by 47 array of self-cascode units, each group centred |
 | ft_ring | 181.2 by 78.8 | 14,279 | common-centroid PMOS mirror over three stages and their MIMs |
+| ft_ring_32k | 181.2 by 78.8 | 14,279 | ft_ring's drawing with the variant's capacitors and devices (`layout/ft_ring.py ... 32k`) |
 | ft_schmitt | 19.6 by 7.5 | 147 | one row |
 | foyertimer | 186.2 by 231.7 | 43,143 | the four blocks, routes with vss shields, supply spines |
+| foyertimer_32k | 186.2 by 231.7 | 43,143 | the same floor plan around ft_ring_32k (`layout/foyertimer.py ... 32k`) |
 
 The wake counter's ports and its handshake, and the model's, are in the datasheet.
 
@@ -123,7 +131,8 @@ periods), each corner at its own supply and temperature, so ss_cold and ff_hot s
 | Derate applied by the flow | at least 5 % | 5.000 % | | |
 | Flow router violations | 0 | 0 | | |
 
-The macro's own configuration and the blocks' own rows, all on their extractions:
+The macros' own configurations and the blocks' own rows, all on their extractions (the flip rows
+and every foyertimer_32k figure from the runs named above and below, the others from the CI run):
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -133,18 +142,59 @@ The macro's own configuration and the blocks' own rows, all on their extractions
 | ft_trim | Mirror ratio at code 0 | 0.665 to 0.74 | 0.7031 | 0.7025 | 0.7043 |
 | ft_trim | Mirror ratio at code 63 | 1.265 to 1.405 | 1.3369 | 1.3357 | 1.3380 |
 | ft_ring | ft_ring alone at 9.8 nA | 6.2 to 10.8 kHz | 8.075 | 6.697 | 10.291 |
+| ft_ring | Largest stage flip over the period | at most 1 % | 0.607 % | 0.496 % | 0.911 % |
+| ft_ring_32k | ft_ring_32k alone at 9.8 nA | 26.3 to 47.5 kHz | 33.04 | 27.66 | 41.38 |
+| ft_ring_32k | Largest stage flip over the period | at most 1 % | 0.660 % | 0.559 % | 0.938 % |
+| foyertimer_32k_macro | Area of the bounding box | at most 43,143 um2 | 43,143 um2 | | |
+| foyertimer_32k_macro | Macro alone at code 28, untrimmed | 24.6 to 41.8 kHz | 32.79 | 26.23 | 39.49 |
 | ft_schmitt | Rising threshold | 1.08 to 1.33 V | 1.230 | 1.148 | 1.293 |
 | ft_schmitt | Falling threshold | 0.22 to 0.54 V | 0.379 | 0.269 | 0.476 |
 | ft_schmitt | Hysteresis | 0.69 to 0.97 V | 0.851 | 0.879 | 0.817 |
 
 Each block's configuration has zero DRC errors in KLayout and Magic and an LVS match in netgen, and
-foyertimer_macro.toml adds the flat LVS of the whole macro and its LEF. The planted faults are all
+each macro's configuration adds the flat LVS of the whole macro and its LEF. The planted faults are all
 caught: a trim base leg of 60 units, drawn and written alike, once against freq_typ and once
 against trim_freq through the model's code, and in ft_trim's own row; a start-up pull-down gated
 from the wrong node, drawn and written alike (iref_start); an irq cleared on the level of irq_clr
 rather than its rise (counter_bench); the trim search's successive-approximation bit kept on the
-wrong side of the compare (search_bench); a via left out of leg 1's cascode gate (ft_ring's LVS);
-and the macro's trim0 and trim1 pins crossed (the macro's LVS).
+wrong side of the compare (search_bench); the search's settling counted in 8 oscillator edges
+rather than reference cycles (search_bench); a via left out of leg 1's cascode gate (ft_ring's
+LVS); ft_ring_32k's trip device drawn at the 8 kHz length (its LVS); and the trim0 and trim1 pins
+crossed (each macro's LVS).
+
+The 32.768 kHz macro's rows in `signoff/foyertimer_32k.toml`, from the locked
+`signoff/foyertimer_32k.limits.toml` and the project's own, all on its flat extraction, from
+`signoff run signoff/foyertimer_32k.toml` on commit e39be56 (SIGNOFF PASS). The fit chose code 28
+at tt, 55 at ss_cold and 5 at ff_hot.
+
+| Row | Limit | tt | Worst | Where |
+|---|---|---|---|---|
+| Frequency before trim, code 28 | 31.13 to 34.41 kHz | 32.786 kHz | 32.786 kHz | tt |
+| Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.096 ns | 0.131 ns | ss_cold |
+| Frequency sigma before trim, 30 mismatch samples | at most 5 % | 0.58 % | 0.58 % | tt |
+| Frequency after trim, model's fit and code | 32.276 to 33.260 kHz | 32.770 kHz | 32.855 kHz | ss_cold |
+| Supply sensitivity after trim | at most 3 %/V | 0.78 %/V | 1.14 %/V | ss_cold |
+| Deviation after trim over 0 to 70 C and supply | at most 8 % | 4.04 % | 4.81 % | ff_hot |
+| Trim reach below 32.768 kHz at code 0 | at least 0 % | 26.3 % | 5.97 % | ff_hot |
+| Trim reach above 32.768 kHz at code 63 | at least 0 % | 31.9 % | 6.09 % | ss_cold |
+| Trim coverage of corners plus three sigma (goal) | at least 0 | | 4.24 | all |
+| Model period against transistors at the trim point | at most 0.3 % | 0.034 % | 0.034 % | tt |
+| Model period against transistors, 1.62 or 1.98 V with 0 or 70 C | at most 2 % | 0.046 % | 0.068 % | ff_hot |
+| Total supply power | at most 500 nW (stretch 250) | 285.3 nW | 285.3 nW | tt |
+| Blocks' power against the macro's (own row) | at most 1 % | 0.21 % | 0.21 % | tt |
+| Start-up from a 100 us supply ramp | at most 2 ms | 0.582 ms | 0.625 ms | ff_hot |
+| Time until every period is within 0.1 % (own row) | at most 2 ms | 0.945 ms | 0.976 ms | ff_hot |
+| Settled period over a one-stage-on start (own row) | 0.95 to 1.05 | 1.000 | 1.000 | all |
+| Thyristor PMOS leakage into n, 70 C, 1.98 V (own row) | at most 0.5 % of Ileg | 2.1e-5 % | 4.1e-5 % | ff_hot |
+| Period jitter, rms, estimate from .noise (stretch) | at most 0.1 % | 0.079 % | 0.079 % | tt |
+| Frequency after the trim search, 16 periods, 1 ms settling (own row; code found) | 32.440 to 33.096 kHz | 32.805 (28) | 32.710 (9) | ff_hot |
+
+The power stretch row is missed by 35 nW and stays printed as a stretch; the datasheet gives the
+budget and the levers tried. The jitter stretch is met. foyertimer_32k_macro.toml checks the
+macro's DRC, flat LVS and LEF, its area of 43,143 um2 (at most the 8 kHz macro's) and its clock at
+code 28 (24.6 to 41.8 kHz), and ft_ring_32k.toml the new ring's DRC, LVS, its frequency alone at
+9.8 nA and its flip time. The planted slip of the new ring (its trip device drawn at the 8 kHz
+length, L 4) is caught by its LVS.
 
 `signoff/crossings.toml` keeps the crossings that needed a row, all on the macro's extraction:
 
@@ -161,10 +211,10 @@ The other crossings were run once outside CI by `make crossings` before the macr
 with ft_ring extracted and the other blocks as schematics, and the note on the crossings records
 each figure. They have not been rerun on the macro.
 
-Every row of the specification and every own row of the trim search is met on the extracted
-macro. Both stretch rows are met, power by 2.9 nW. The only pending entry is the 32.768 kHz
-variant, foyertimer_32k, which is not built yet; its locked rows are copied into
-`signoff/foyertimer_32k.limits.toml`, and no configuration includes them yet.
+Every row of the specification and every own row of the trim search is met on both extracted
+macros. Both stretch rows of the 8 kHz macro are met, power by 2.9 nW. Of the 32.768 kHz macro's,
+the jitter stretch is met and the power stretch (250 nW) is missed at 285.3 nW. `signoff/pending`
+is empty.
 
 ## Use
 
@@ -203,7 +253,9 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands 
 |---|---|
 | `signoff/foyertimer.toml` | The specification's rows (from the locked `signoff/foyertimer.limits.toml`) and the project's own, on the macro's extraction |
 | `signoff/foyertimer_macro.toml` | The macro's DRC, flat LVS and LEF, its area (at most 45,000 um2) and its clock at code 28 at every corner |
-| `signoff/ft_iref.toml`, `ft_trim.toml`, `ft_ring.toml`, `ft_schmitt.toml` | Each block's DRC in KLayout and Magic, LVS, and one row on the block alone |
+| `signoff/foyertimer_32k.toml` | The 32.768 kHz macro's rows (from the locked `signoff/foyertimer_32k.limits.toml`) and the project's own, on its extraction |
+| `signoff/foyertimer_32k_macro.toml` | The 32.768 kHz macro's DRC, flat LVS and LEF, its area (at most 43,143 um2) and its clock at code 28 |
+| `signoff/ft_iref.toml`, `ft_trim.toml`, `ft_ring.toml`, `ft_ring_32k.toml`, `ft_schmitt.toml` | Each block's DRC in KLayout and Magic, LVS, and its rows on the block alone |
 | `signoff/crossings.toml` | The crossings of process and passives that needed a row |
 
 The project's extracted netlists (`scripts/pex_netlist.py`) are Magic's with two kinds of change:
@@ -230,7 +282,8 @@ solve none.
     benches/    plain ngspice decks: osc, power (total and by block), startup, iref_start,
                 iref_loop, jitter, code_step (a step between codes 0 and 63), reach (codes 0
                 and 63) and each block's own row (iref_current, trim_ratio, ring_period,
-                schmitt_thresholds); crossings_all.toml and
+                schmitt_thresholds), and the same decks for foyertimer_32k named *_32k.sp;
+                crossings_all.toml and
                 trim_curve.toml, the configurations that make crossings and make trim_curve run
                 outside CI
     scripts/    char.py (the trim fit, the after-trim rows and the model's agreement),
@@ -240,8 +293,8 @@ solve none.
                 slacks and violations), step_study.py (the maximum-step study), trim_curve.py
                 (periods at nine codes), search_cosim.py (the trim search on the macro),
                 code_step.py (periods after the largest code step), power_budget.py (the
-                power budget from the macro's loads) and spice_netlist.py (the netlist reader
-                that it and the jitter split share)
+                power budget from the macro's loads), spice_netlist.py (the netlist reader
+                that it and the jitter split share) and flip_time.py (the ring's flip time)
     model/      ft_osc_model.sv, the timed oscillator model, and ft_trim_fit.sv, the trim fit and
                 code choice, each with the runner that char.py calls in Icarus
     rtl/        ft_wake_counter.sv, the wake counter, and ft_trim_search.sv, the trim search
