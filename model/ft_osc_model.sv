@@ -18,10 +18,10 @@ module ft_osc_model #(
   real target_us = TARGET_PERIOD_US;
 
   // CHARACTERISATION
-  // The defaults are char's tt figures on the extracted ft_ring, from the clean-clone CI run of
-  // commit f55d677. At another target the two periods are scaled to it, which stands in for
-  // foyertimer_32k until char has run on its own extraction. char passes its own corner's
-  // figures as plusargs of the same names.
+  // The defaults are char's tt figures on the extracted foyertimer, from the clean-clone CI run of
+  // commit f55d677, and on the extracted foyertimer_32k at its target, from the sign-off run of
+  // commit e39be56. At any other target the 8 kHz periods are scaled to it. char passes its own
+  // corner's figures as plusargs of the same names.
   int  code_low       = 23;
   real period_low_us  = 130.776361;   // T at code_low, 1.8 V, 27 C
   int  code_high      = 31;
@@ -62,9 +62,19 @@ module ft_osc_model #(
   task automatic read_characterisation;
     real scale;
     target_us      = arg_real("target_us", 0, target_us, 1.0, 1.0e4);
-    scale          = target_us / ft_trim_fit::TARGET_PERIOD_US;
-    period_low_us  = period_low_us * scale;
-    period_high_us = period_high_us * scale;
+    if (target_us > 30.5 && target_us < 30.53) begin
+      code_low       = 24;
+      period_low_us  = 31.695340;
+      code_high      = 32;
+      period_high_us = 29.447807;
+      supply_per_v   = -4.629354e-3;
+      cold_per_k     =  1.603996e-4;
+      hot_per_k      =  9.623540e-4;
+    end else begin
+      scale          = target_us / ft_trim_fit::TARGET_PERIOD_US;
+      period_low_us  = period_low_us * scale;
+      period_high_us = period_high_us * scale;
+    end
 
     code_low       = arg_code("code_low", 0, code_low);
     period_low_us  = arg_real("period_low_us", 0, period_low_us, 1.0, 1.0e4);

@@ -72,11 +72,20 @@ def test_defaults_run_without_plusargs(program):
 
 # Without its own periods, the model at another target scales the 8 kHz defaults to it.
 def test_defaults_at_the_variant_target(program):
+    # foyertimer_32k's own characterisation: char's model gave 30.5257 us at code 28, 1.8 V, 27 C
     done = run_raw(program, "+vdd=1.8", "+temp=27", "+trim=28", "+target_us=30.517578125")
     assert done.returncode == 0
     assert "code = 28" in done.stdout
     period = float(done.stdout.split("period_us = ")[1].split()[0])
-    assert period == pytest.approx(124.72 * 30.517578125 / 125.0, rel=1e-3)
+    assert period == pytest.approx(30.5257, rel=1e-4)
+
+
+def test_defaults_scale_to_another_target(program):
+    done = run_raw(program, "+vdd=1.8", "+temp=27", "+trim=28", "+target_us=62.5")
+    assert done.returncode == 0
+    assert "code = 28" in done.stdout
+    period = float(done.stdout.split("period_us = ")[1].split()[0])
+    assert period == pytest.approx(124.72 * 0.5, rel=1e-3)
 
 
 @pytest.mark.parametrize("target_us, code", [(125.0, 28), (1e3 / 32.768, 28), (10 + 113 / 1.10, 40), (10 + 113 / 0.80, 10)])
