@@ -83,16 +83,33 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: layout extract lef
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-# Short benches at the crossings, outside CI; doc/crossings.rst records the results. Each bench
-# leaves its figures in build/crossings/BENCH/spec/values.csv.
+# Short benches at the crossings for both macros, outside CI; doc/crossings.rst records the results.
+# Each call leaves its figures in build/crossings/CALL/spec/values.csv and its log, which ends with
+# the call's wall and CPU time, in build/crossings/CALL.log. char runs one corner at a time with
+# CHAR_JOBS=2, so that every call keeps to two simulations. Every call runs even after a miss, and
+# the target fails at the end if any call missed a row or failed.
 CROSSINGS := benches/crossings_all.toml
+CROSSINGS_32K := benches/crossings_all_32k.toml
 EVERY_CROSSING := ss_rc_low,ff_rc_high,ss_rc_low_cold,ff_rc_high_hot,sf_nominal,sf_cold,sf_cold_1v98,sf_hot,sf_hot_1v62,fs_nominal,fs_cold,fs_cold_1v98,fs_hot,fs_hot_1v62,ff_hot_1v62
+PASSIVE_CROSSINGS := ss_rc_low,ff_rc_high
+STARTUP_CROSSINGS := ss_rc_low_cold,sf_cold,fs_cold,sf_hot,ff_rc_high_hot,ff_hot_1v62
+SKEWED_CROSSINGS := sf_nominal,fs_nominal
+crossing_run = ( TIMEFORMAT="$(1): wall %R s, CPU %U s user and %S s system"; \
+                 time signoff sim $(2) --out build/crossings/$(1) 2>&1 ) 2>&1 | tee build/crossings/$(1).log \
+               || echo $(1) >> build/crossings/missed
+crossings: export CHAR_JOBS := 2
 crossings: layout extract
 	mkdir -p build/crossings
-	signoff sim $(CROSSINGS) iref_start iref_loop osc --corner $(EVERY_CROSSING) --out build/crossings/short | tee build/crossings/short.log
-	signoff sim $(CROSSINGS) reach --corner ss_rc_low,ff_rc_high --out build/crossings/reach | tee build/crossings/reach.log
-	signoff sim $(CROSSINGS) startup --corner ss_rc_low_cold,sf_cold,fs_cold,sf_hot,ff_rc_high_hot,ff_hot_1v62 --out build/crossings/startup | tee build/crossings/startup.log
-	signoff sim $(CROSSINGS) char --corner sf_nominal,fs_nominal --out build/crossings/char | tee build/crossings/char.log
+	rm -f build/crossings/missed
+	$(call crossing_run,short,$(CROSSINGS) iref_start iref_loop osc --corner $(EVERY_CROSSING) -j 2)
+	$(call crossing_run,reach,$(CROSSINGS) reach --corner $(PASSIVE_CROSSINGS) -j 2)
+	$(call crossing_run,startup,$(CROSSINGS) startup --corner $(STARTUP_CROSSINGS) -j 2)
+	$(call crossing_run,char,$(CROSSINGS) char --corner $(SKEWED_CROSSINGS) -j 1)
+	$(call crossing_run,osc_32k,$(CROSSINGS_32K) osc --corner $(EVERY_CROSSING) -j 2)
+	$(call crossing_run,reach_32k,$(CROSSINGS_32K) reach --corner $(PASSIVE_CROSSINGS) -j 2)
+	$(call crossing_run,startup_32k,$(CROSSINGS_32K) startup --corner $(STARTUP_CROSSINGS) -j 2)
+	$(call crossing_run,char_32k,$(CROSSINGS_32K) char --corner $(SKEWED_CROSSINGS) -j 1)
+	@if [ -s build/crossings/missed ]; then echo "crossings: a row missed or a run failed in" $$(cat build/crossings/missed); exit 1; fi
 
 # The wake counter through the stock OpenROAD flow, timed at the slow and fast corners.
 flow:

@@ -6,8 +6,9 @@ import pytest
 from char_measure import xhigh_tc
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGS = [ROOT / "benches" / "crossings_all.toml", ROOT / "signoff" / "crossings.toml",
+CONFIGS = [ROOT / "benches" / "crossings_corners.toml", ROOT / "signoff" / "crossings.toml",
            ROOT / "signoff" / "foyertimer.limits.toml", ROOT / "signoff" / "ft_ring.toml"]
+CROSSING_SETS = [ROOT / "benches" / "crossings_all.toml", ROOT / "benches" / "crossings_all_32k.toml"]
 
 
 # CONFIGURATIONS
@@ -28,3 +29,10 @@ def test_supply_and_temperature_within_the_specification(path):
     for corner in corners(path):
         assert 1.62 <= corner["vdd"] <= 1.98, corner["name"]
         assert 0 <= corner["temp"] <= 70, corner["name"]
+
+
+@pytest.mark.parametrize("path", CROSSING_SETS, ids=lambda path: path.name)
+def test_both_macros_take_the_same_crossings(path):
+    config = tomllib.loads(path.read_text())
+    assert config["include"] == "benches/crossings_corners.toml"
+    assert "corner" not in config
