@@ -77,18 +77,18 @@ are 28 at tt, 55 at ss_cold and 4 at ff_hot.
 | Row | Limit | tt | Worst | Where |
 |---|---|---|---|---|
 | Frequency before trim, code 28 | 7.6 to 8.4 kHz | 8.019 kHz | 8.019 kHz | tt |
-| Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.107 ns | 0.143 ns | ss_cold |
+| Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.107 ns | 0.145 ns | ss_cold |
 | Frequency sigma before trim, 30 mismatch samples | at most 5 % | 0.60 % | 0.60 % | tt |
-| Frequency after trim, model's fit and code | 7.88 to 8.12 kHz | 8.015 kHz | 7.984 kHz | ss_cold |
-| Supply sensitivity after trim | at most 3 %/V | 0.77 %/V | 1.07 %/V | ss_cold |
-| Deviation after trim over 0 to 70 C and supply | at most 8 % | 3.30 % | 3.84 % | ff_hot |
+| Frequency after trim, model's fit and code | 7.88 to 8.12 kHz | 8.013 kHz | 7.984 kHz | ss_cold |
+| Supply sensitivity after trim | at most 3 %/V | 0.82 %/V | 1.02 %/V | ss_cold |
+| Deviation after trim over 0 to 70 C and supply | at most 8 % | 3.28 % | 3.83 % | ff_hot |
 | Trim reach below 8 kHz at code 0 | at least 0 % | 26.1 % | 4.99 % | ff_hot |
-| Trim reach above 8 kHz at code 63 | at least 0 % | 32.0 % | 5.60 % | ss_cold |
-| Trim coverage of corners plus three sigma (goal) | at least 0 | | 3.21 | all |
-| Model period against transistors at the trim point | at most 0.3 % | 0.020 % | 0.020 % | tt |
-| Model period against transistors, 1.62 or 1.98 V with 0 or 70 C | at most 2 % | 0.053 % | 0.053 % | tt |
-| Total supply power | at most 500 nW (stretch 250) | 247.1 nW | 247.1 nW | tt |
-| Blocks' power, each from its own extraction, against the macro's (own row) | at most 1 % | 0.13 % | 0.13 % | tt |
+| Trim reach above 8 kHz at code 63 | at least 0 % | 32.0 % | 5.59 % | ss_cold |
+| Trim coverage of corners plus three sigma (goal) | at least 0 | | 3.20 | all |
+| Model period against transistors at the trim point | at most 0.3 % | 0.049 % | 0.049 % | tt |
+| Model period against transistors, 1.62 or 1.98 V with 0 or 70 C | at most 2 % | 0.103 % | 0.103 % | tt |
+| Total supply power | at most 500 nW (stretch 250) | 247.0 nW | 247.0 nW | tt |
+| Blocks' power, each from its own extraction, against the macro's (own row) | at most 1 % | 0.05 % | 0.05 % | tt |
 | Start-up from a 100 us supply ramp | at most 2 ms | 0.715 ms | 0.798 ms | ss_cold |
 | Time until every period is within 0.1 % (own row) | at most 2 ms | 0.964 ms | 0.964 ms | tt |
 | Settled period over a one-stage-on start (own row) | 0.95 to 1.05 | 1.000 | 1.000 | all |
@@ -97,7 +97,7 @@ are 28 at tt, 55 at ss_cold and 4 at ff_hot.
 | Thyristor PMOS leakage into n, 70 C, 1.98 V (own row) | at most 0.5 % of Ileg | 2.1e-5 % | 4.1e-5 % | ff_hot |
 | Period jitter, rms, estimate from .noise (stretch) | at most 0.1 % | 0.057 % | 0.057 % | tt |
 | Counter bench failures around the model | 0 | 0 | | |
-| Counter bench checks made | at least 100 | 869488 | | |
+| Counter bench checks made | at least 100 | 869499 | | |
 | Counter outputs unknown after reset | 0 | 0 | | |
 | Counter setup slack, 5 % derate | at least 0 ns | | 8.419 ns | slow |
 | Counter hold slack, 5 % derate | at least 0 ns | | 0.179 ns | fast |
@@ -111,23 +111,24 @@ each block is in the datasheet: 54.1 nW in ft_iref, 188.3 nW in ft_ring, 5.0 nW 
 0.003 nW in ft_trim, which only sinks current. The leakage share is below the simulator's current
 resolution, so only its pass is meaningful.
 
-The trim search's own rows in `signoff/foyertimer.toml`, from the same run. search_cosim runs the RTL in Icarus
-inside ngspice on the macro's extraction (4 MHz reference, 4 periods or 2,000 counts, 8 settling
-periods), each corner at its own supply and temperature, so ss_cold and ff_hot show a re-trim at
-0 C and 70 C. code_step steps the macro between codes 0 and 63 to size the settling.
+The trim search's own rows in `signoff/foyertimer.toml`, from the same run. search_cosim runs the
+RTL in Icarus inside ngspice on the macro's extraction (4 MHz reference, 4 periods or 2,000 counts,
+1 ms of settling at each code, 4,000 reference cycles), each corner at its own supply and
+temperature, so ss_cold and ff_hot show a re-trim at 0 C and 70 C. code_step steps the macro
+between codes 0 and 63 and counts 4 periods from the first rising edge 1 ms after the step.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Frequency after the full search (code found) | 7.92 to 8.08 kHz | 8.0157 (28) | 7.9982 (56) | 7.9696 (7) |
-| Search time | | 12.135 ms | 12.448 ms | 11.483 ms |
+| Frequency after the full search (code found) | 7.92 to 8.08 kHz | 8.0157 (28) | 7.9982 (56) | 7.9695 (7) |
+| Search time | | 12.505 ms | 12.744 ms | 12.255 ms |
 | Frequency after a tracking re-trim from code 30 (code found) | 7.92 to 8.08 kHz | 8.0157 (28) | | |
 | Largest trim step during the tracking re-trim | at most 1 | 1 | | |
-| Count error 8 edges after the largest code step | at most 0.05 % | 0.004 % | 0.003 % | 0.027 % |
-| Bench failures around the model, both modes, 1 to 32 MHz | 0 | 0 | | |
-| Bench checks made | at least 100 | 2432 | | |
+| Count error 1 ms after the largest code step | at most 0.05 % | 0.0007 % | 0.0035 % | 0.0023 % |
+| Bench failures around the model, both targets and modes, 1 to 32 MHz | 0 | 0 | | |
+| Bench checks made | at least 100 | 11083 | | |
 | Outputs unknown after reset | 0 | 0 | | |
-| Flow setup slack at 32 MHz, 5 % derate, slow / fast corner | at least 0 ns | 7.957 / 9.452 ns | | |
-| Flow hold slack, 5 % derate, slow / fast corner | at least 0 ns | 0.146 / 0.113 ns | | |
+| Flow setup slack at 32 MHz, 5 % derate, slow / fast corner | at least 0 ns | 7.959 / 9.453 ns | | |
+| Flow hold slack, 5 % derate, slow / fast corner | at least 0 ns | 0.134 / 0.105 ns | | |
 | Derate applied by the flow | at least 5 % | 5.000 % | | |
 | Flow router violations | 0 | 0 | | |
 
