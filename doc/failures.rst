@@ -440,6 +440,14 @@ Untrimmed frequency on the first extraction
    extraction, to C_N 8.4 by 7.87 um (7.527 um for stage 0) and C_Q 7.05 um, which gives
    32.786 kHz (osc at tt).
 
+False operating point in a variant sample
+   On the ring before its final sizing, mismatch sample 23 of osc_32k at tt (crossings.toml's
+   sigma row) reached a false operating point by source stepping, with ft_iref's va at 7.7e7 V,
+   and gave no clock. On the final extraction the osc_32k deck, cut to a 10 ns transient, was run
+   for samples 1 to 300 at reltol 1e-5 and at 1e-4, and every one started with va between 0.25
+   and 0.35 V. Source stepping follows the solution from zero supply but
+   does not prove there is one path only, so a netlist change needs this check again.
+
 Drawing slips in ft_ring_32k
    The shorter trip device first kept the 8 kHz device's left edge, which put its gate pad's
    stub beside the thyristor PMOS's gate stub (met1 spacing). It is now placed by its right edge,
