@@ -4,24 +4,54 @@ Crossings
 The locked corners (tt, ss_cold and ff_hot) pair slow devices with slow passives and fast devices
 with fast passives. The specification's ranges also allow the pairs the other way round, the
 skewed processes, and a fast process that is hot at the low supply. Before the corners count as
-closed, the shortest bench of each block was run once at those crossings. These runs stay out of
-CI, and the cases that CI must keep are rows of ``signoff/crossings.toml``.
+closed, the shortest bench of each block was run at those crossings on both macros, foyertimer
+(8 kHz) and foyertimer_32k (32.768 kHz). These runs stay out of CI, and the cases that CI must keep
+are rows of ``signoff/crossings.toml``.
 
-The figures below come from ``make crossings`` on the final circuit, with ft_ring simulated from
-its C-only extraction and the other blocks as schematics. The runs use the sign-off's own
-settings: ``signoff sim`` inlines the kit's corner cards under the same ``.spiceinit`` as the
-sign-off runs, and ``benches/crossings_all.toml`` has the same ``[library]``, ``[[cell]]`` and
-``[spice]`` as ``signoff/foyertimer.toml``. ``make crossings`` took 5.4 minutes on 8 cores. A
-first round on the schematic, before the layout and the two mends below, is summarised at the
-end.
+The figures below come from one ``make crossings`` run on the commit that records them, whose
+circuits, layouts and decks are those of commit 58e5ced. Every whole-circuit bench simulates the
+macro from its flat C-only extraction (``make extract``), and iref_start and iref_loop simulate
+ft_iref and ft_trim from their own extractions. The runs use the sign-off's own settings:
+``signoff sim`` inlines the kit's corner cards under the same ``.spiceinit`` as the sign-off runs,
+and ``benches/crossings_all.toml`` and ``benches/crossings_all_32k.toml`` have the same
+``[library]``, ``[[cell]]`` and ``[spice]`` as ``signoff/foyertimer.toml`` and
+``signoff/foyertimer_32k.toml``. Every figure of that run meets its row. A first round on the
+8 kHz schematic, before the layout and the mends below, is summarised at the end.
 
 How the runs are made
 ---------------------
 
-``make crossings`` calls ``signoff sim benches/crossings_all.toml BENCH --corner LIST`` four
-times, for the short benches at every crossing, the trim reach at the two passive crossings,
-start-up at six crossings and char at sf and fs. Each call leaves its log in
-``build/crossings/*.log`` and its figures in ``build/crossings/*/spec/values.csv``.
+Both sets include one corner list, ``benches/crossings_corners.toml``, and a test checks that
+neither has corners of its own. ``make crossings`` makes eight ``signoff sim`` calls, four for
+each macro. They are the short benches at every crossing, the trim reach at the two passive
+crossings, start-up at six crossings and char at sf and fs. The reference benches iref_start and
+iref_loop run in the 8 kHz set alone, because foyertimer_32k takes the same ft_iref and ft_trim
+with the same load on the reference (ft_trim at code 28, its output into a ring diode 0.8 V below
+the supply), so they would give the same figures. Each call leaves its log in
+``build/crossings/CALL.log``, ending with the call's wall and CPU time, and its figures in
+``build/crossings/CALL/spec/values.csv``. A call that misses a row does not stop the others, and
+the target fails at the end.
+
+We kept to two cores: ``-j 2`` for the simulation calls, and ``-j 1`` with ``CHAR_JOBS=2`` for
+char, which runs its own simulations two at a time. The machine carried other work at the same
+time, about five of its eight cores, so the wall times below are those of a shared machine.
+``make crossings`` took 52.4 minutes in all (3,143 s, with ``make layout extract`` first).
+
+============  ===========================================  ============  =============
+Call          Benches and corners                          Wall (s)      CPU (s)
+============  ===========================================  ============  =============
+short         iref_start, iref_loop, osc at 15 crossings   133           262
+reach         reach at 2                                   39            69
+startup       startup at 6                                 425           790
+char          char at 2                                    310           547
+osc_32k       osc at 15 crossings                          121           227
+reach_32k     reach at 2                                   82            134
+startup_32k   startup at 6                                 1,705         3,137
+char_32k      char at 2                                    311           549
+============  ===========================================  ============  =============
+
+The variant's start-up deck costs about 520 s of CPU a corner, four times the 8 kHz one, because
+it runs its two macros at reltol 1e-5 over 2.2 ms, about 72 of its periods.
 
 Corners
 -------
@@ -105,190 +135,305 @@ passives.
 The passive crossings are taken at 1.8 V and 27 C, where the specification states the trim range,
 and again at the end of the range where each is slowest to start. The cold crossings run at
 1.62 V, which leaves the least headroom, and the hot ones at 1.98 V, where leakage is highest and
-where the reference start missed. The short benches also ran at the other supply, because they
-cost seconds. The reference start moved by at most 2.6 % between the two supplies and by up to
-50 % between 0 and 70 C, so temperature is what sets it.
+where the reference start once missed. The short benches also ran at the other supply, because
+they cost seconds. The reference start moved by at most 2.7 % between the two supplies and by up
+to 45 % between 0 and 70 C, so temperature is what sets it.
 
-Reference, oscillator at code 28
---------------------------------
+Reference
+---------
 
-``iref_start`` (settling to within 5 % from the zero-current state, at most 500 us),
-``iref_loop`` (phase margin, at least 45 deg) and ``osc`` at code 28 into the
-sky130_fd_sc_hd load (edge at most 1.5 ns; frequency and power untrimmed, judged by no row).
+``iref_start`` (settling to within 5 % from the zero-current state, at most 500 us) and
+``iref_loop`` (phase margin, at least 45 deg), on ft_iref and ft_trim as both macros take them.
+The current is the settled output of iref_start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Corner
+     - Start (us)
+     - Iref (nA)
+     - Margin (deg)
+   * - ss_rc_low
+     - 239.57
+     - 12.50
+     - 71.9
+   * - ff_rc_high
+     - 335.90
+     - 7.98
+     - 75.5
+   * - ss_rc_low_cold
+     - 222.67
+     - 13.22
+     - 70.3
+   * - ff_rc_high_hot
+     - 426.30
+     - 6.65
+     - 78.5
+   * - sf_nominal
+     - 314.01
+     - 8.90
+     - 74.5
+   * - sf_cold
+     - 282.06
+     - 9.64
+     - 72.8
+   * - sf_cold_1v98
+     - 275.86
+     - 9.64
+     - 72.7
+   * - sf_hot
+     - 408.42
+     - 7.28
+     - 77.6
+   * - sf_hot_1v62
+     - 410.85
+     - 7.27
+     - 77.6
+   * - fs_nominal
+     - 266.21
+     - 10.86
+     - 73.2
+   * - fs_cold
+     - 246.18
+     - 11.43
+     - 71.7
+   * - fs_cold_1v98
+     - 239.75
+     - 11.43
+     - 71.6
+   * - fs_hot
+     - 316.47
+     - 9.61
+     - 75.9
+   * - fs_hot_1v62
+     - 321.34
+     - 9.61
+     - 75.9
+   * - ff_hot_1v62
+     - 332.74
+     - 9.44
+     - 75.3
+
+The slowest start is 426 us at ff with res and cap high, hot, and the smallest margin 70.3 deg at
+ss with res and cap low, cold.
+
+Oscillator at code 28
+---------------------
+
+``osc`` at code 28 into the sky130_fd_sc_hd load (edge at most 1.5 ns; frequency and power
+untrimmed, judged by no row), on each macro.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
    * - Corner
-     - Start (us)
-     - Iref (nA)
-     - Margin (deg)
-     - Code 28 (kHz)
+     - 8 kHz macro (kHz)
+     - Edge (ns)
+     - Power (nW)
+     - 32.768 kHz macro (kHz)
      - Edge (ns)
      - Power (nW)
    * - ss_rc_low
-     - 234.76
-     - 12.58
-     - 71.0
-     - 10.619
-     - 0.122
-     - 307.3
+     - 10.632
+     - 0.121
+     - 304.7
+     - 42.862
+     - 0.108
+     - 361.9
    * - ff_rc_high
-     - 327.86
-     - 8.05
-     - 74.8
-     - 6.205
-     - 0.100
-     - 207.0
-   * - ss_rc_low_cold
-     - 218.49
-     - 13.29
-     - 69.4
-     - 10.585
-     - 0.154
-     - 262.1
-   * - ff_rc_high_hot
-     - 413.75
-     - 6.75
-     - 77.8
-     - 5.974
-     - 0.092
-     - 226.3
-   * - sf_nominal
-     - 305.12
-     - 8.97
-     - 73.8
-     - 7.648
-     - 0.119
-     - 233.3
-   * - sf_cold
-     - 274.77
-     - 9.70
-     - 72.0
-     - 7.714
-     - 0.155
-     - 201.6
-   * - sf_cold_1v98
-     - 268.24
-     - 9.70
-     - 71.9
-     - 7.732
-     - 0.096
-     - 284.4
-   * - sf_hot
-     - 394.20
-     - 7.37
-     - 77.0
-     - 7.209
-     - 0.105
-     - 250.3
-   * - sf_hot_1v62
-     - 397.14
-     - 7.37
-     - 77.1
-     - 7.194
-     - 0.149
-     - 175.7
-   * - fs_nominal
-     - 260.57
-     - 10.95
-     - 72.4
-     - 8.353
-     - 0.104
-     - 264.7
-   * - fs_cold
-     - 241.41
-     - 11.51
-     - 70.7
-     - 8.262
-     - 0.124
-     - 224.4
-   * - fs_cold_1v98
-     - 235.25
-     - 11.51
-     - 70.6
-     - 8.278
-     - 0.087
-     - 315.5
-   * - fs_hot
-     - 308.44
-     - 9.72
-     - 75.1
-     - 8.304
+     - 6.196
      - 0.097
-     - 299.7
-   * - fs_hot_1v62
-     - 312.92
-     - 9.72
-     - 75.1
-     - 8.293
+     - 204.3
+     - 25.384
+     - 0.087
+     - 238.2
+   * - ss_rc_low_cold
+     - 10.602
+     - 0.143
+     - 259.6
+     - 42.667
+     - 0.131
+     - 305.3
+   * - ff_rc_high_hot
+     - 5.940
+     - 0.090
+     - 222.9
+     - 24.288
+     - 0.081
+     - 262.8
+   * - sf_nominal
+     - 7.645
+     - 0.114
+     - 231.0
+     - 31.061
+     - 0.103
+     - 271.1
+   * - sf_cold
+     - 7.720
+     - 0.139
+     - 199.6
+     - 31.317
      - 0.130
-     - 211.6
+     - 232.2
+   * - sf_cold_1v98
+     - 7.740
+     - 0.091
+     - 281.8
+     - 31.580
+     - 0.084
+     - 332.4
+   * - sf_hot
+     - 7.182
+     - 0.103
+     - 247.4
+     - 29.124
+     - 0.094
+     - 294.1
+   * - sf_hot_1v62
+     - 7.168
+     - 0.145
+     - 173.4
+     - 28.903
+     - 0.131
+     - 203.7
+   * - fs_nominal
+     - 8.354
+     - 0.102
+     - 261.8
+     - 34.062
+     - 0.093
+     - 308.3
+   * - fs_cold
+     - 8.271
+     - 0.119
+     - 221.8
+     - 33.684
+     - 0.107
+     - 258.9
+   * - fs_cold_1v98
+     - 8.294
+     - 0.086
+     - 312.4
+     - 33.948
+     - 0.077
+     - 368.9
+   * - fs_hot
+     - 8.284
+     - 0.100
+     - 295.8
+     - 33.738
+     - 0.088
+     - 352.5
+   * - fs_hot_1v62
+     - 8.270
+     - 0.131
+     - 208.8
+     - 33.507
+     - 0.116
+     - 245.9
    * - ff_hot_1v62
-     - 323.32
-     - 9.57
-     - 74.4
-     - 9.871
-     - 0.123
-     - 225.2
+     - 9.822
+     - 0.122
+     - 221.7
+     - 39.451
+     - 0.108
+     - 265.3
 
-Every figure meets its row. The slowest start is 414 us at ff with res and cap high, hot.
+The 32.768 kHz macro runs 4.02 to 4.10 times as fast as the 8 kHz one at every crossing.
 
 Trim reach
 ----------
 
-``benches/reach.sp`` runs codes 0 and 63 as two transients from the stage-0-on state of
-``benches/osc.sp``, at a fixed maximum step of 0.1 us, and takes each frequency over three whole
-periods from the second rising edge. It prints reach_low_pct = 100 (8 - f(code 0)) / 8 and
-reach_high_pct = 100 (f(code 63) - 8) / 8.
+``benches/reach.sp`` and ``benches/reach_32k.sp`` run codes 0 and 63 as two transients from the
+stage-0-on state of the osc decks, at a fixed maximum step of 0.1 us. reach takes each frequency
+over three whole periods from the second rising edge, and reach_32k over ten at reltol 1e-5. Each
+prints reach_low_pct = 100 (target - f(code 0)) / target and reach_high_pct = 100 (f(code 63) -
+target) / target.
 
-==========  ==============  ===============  ===============  ===============
-Corner      Code 0 (kHz)    Code 63 (kHz)    Below 8 kHz (%)  Above 8 kHz (%)
-==========  ==============  ===============  ===============  ===============
-ss_rc_low   7.827           14.009           **2.158**        75.1
-ff_rc_high  4.583           8.172            42.7             **2.150**
-==========  ==============  ===============  ===============  ===============
+===========  ==========  ==============  ===============  ============  ============
+Macro        Corner      Code 0 (kHz)    Code 63 (kHz)    Below (%)     Above (%)
+===========  ==========  ==============  ===============  ============  ============
+8 kHz        ss_rc_low   7.835           14.030           **2.065**     75.38
+8 kHz        ff_rc_high  4.575           8.160            42.81         **1.998**
+32.768 kHz   ss_rc_low   31.597          56.500           **3.573**     72.42
+32.768 kHz   ff_rc_high  18.735          33.424           42.82         **2.001**
+===========  ==========  ==============  ===============  ============  ============
 
-The smaller reach, 2.15 %, is held against three sigma of the frequency at tt by the goal of
-``signoff/crossings.toml``. With the 30-sample sigma of the extracted ring at tt (0.59 % in the
-sign-off run of ``signoff/crossings.toml``), that leaves 0.38 %.
+Each macro's smaller reach is held against three sigma of its frequency at tt by a goal of
+``signoff/crossings.toml``. In the run of that configuration on this commit (below), the
+30-sample sigma of the 8 kHz macro was 0.596 %, which leaves cross_cover_pct at 0.21 %. On the
+32.768 kHz macro one sample of the 30 gave no value (the next section), and the other 29 gave
+0.649 %, which would leave 0.05 %. The variant reaches further below its target at ss_rc_low
+than the 8 kHz macro (3.57 against 2.07 %), but the same 2.00 % above at ff_rc_high, so its
+coverage is set by the fast crossing as well.
 
 Start-up
 --------
 
-``startup`` (100 us supply ramp to the first full-swing period within 5 % of the settled one, at
-most 2 ms; settled period against a one-stage-on start, 0.95 to 1.05; time until every later
-period is within 0.1 %, at most 2 ms).
+``startup`` and ``startup_32k`` (100 us supply ramp to the first full-swing period within 5 % of
+the settled one, at most 2 ms; settled period against a one-stage-on start, 0.95 to 1.05; time
+until every later period is within 0.1 %, at most 2 ms).
 
-================  ==============  =============  ==============
-Corner            Start-up (ms)   Period ratio   Settled (ms)
-================  ==============  =============  ==============
-ss_rc_low_cold    0.534           1.0000         0.722
-sf_cold           0.668           1.0001         0.926
-fs_cold           0.644           1.0000         0.765
-sf_hot            0.791           1.0000         1.065
-ff_rc_high_hot    0.948           0.9999         1.114
-ff_hot_1v62       0.691           1.0000         0.993
-================  ==============  =============  ==============
+================  ==========  =======  =========  ==========  =======  =========
+Corner            8 kHz (ms)  Ratio    Settled    32.768 kHz  Ratio    Settled
+                                       (ms)       (ms)                 (ms)
+================  ==========  =======  =========  ==========  =======  =========
+ss_rc_low_cold    0.501       0.9999   0.782      0.235       1.0000   0.739
+sf_cold           0.745       1.0000   0.874      0.590       1.0002   0.906
+fs_cold           0.598       1.0000   0.838      0.512       1.0000   0.805
+sf_hot            0.842       0.9999   1.397      0.771       0.9998   1.350
+ff_rc_high_hot    1.022       1.0000   1.189      0.804       1.0000   1.169
+ff_hot_1v62       0.166       0.9998   1.035      0.634       1.0000   1.035
+================  ==========  =======  =========  ==========  =======  =========
+
+No start-up figure comes near its 2 ms. The latest settling is at sf, hot, on both macros (1.40
+and 1.35 ms), because the bias lines take the same absolute time at either frequency.
 
 After trim at sf and fs
 -----------------------
 
 char at the skewed processes, at 1.8 V and 27 C with the supply and temperature swept by char
-itself. The deviation row allows 8 % and the supply row 3 %/V.
+itself (``scripts/char.py``, and for the variant ``--macro foyertimer_32k --target-khz 32.768``).
+The deviation row allows 8 % and the supply row 3 %/V. The trim window is 7.88 to 8.12 kHz and
+32.276 to 33.260 kHz.
 
-==========  =====  ==================  ================  ===============
-Corner      Code   After trim (kHz)    Supply (%/V)      Deviation (%)
-==========  =====  ==================  ================  ===============
-sf_nominal  33     7.989               0.92              **6.02**
-fs_nominal  23     7.963               0.58              1.15
-==========  =====  ==================  ================  ===============
+===========  ==========  =====  ================  ============  =============  ==========
+Macro        Corner      Code   After trim (kHz)  Supply (%/V)  Deviation (%)  Leak (%)
+===========  ==========  =====  ================  ============  =============  ==========
+8 kHz        sf_nominal  33     7.987             0.89          **6.39**       5.3e-6
+8 kHz        fs_nominal  23     7.964             0.82          1.06           8.3e-5
+32.768 kHz   sf_nominal  34     32.752            **2.64**      **7.10**       5.5e-6
+32.768 kHz   fs_nominal  24     32.787            2.33          1.57           7.3e-5
+===========  ==========  =====  ================  ============  =============  ==========
 
-What missed, and what was mended
---------------------------------
+The variant is the closer to both limits at sf. Its deviation is 0.71 % larger than the 8 kHz
+macro's, and it moves three times as much with the supply at either skewed process (2.33 to
+2.64 %/V against 0.82 to 0.89 %/V).
 
-The first round ran on the schematic with estimated wire loads, before ft_ring was drawn.
+False operating point in the variant's sigma run
+------------------------------------------------
+
+In the run of ``signoff/crossings.toml``, mismatch sample 23 of osc_32k at tt gave no clock, and
+cross_32k_sigma and the goal cross_32k_cover_pct had no value. The deck reached its operating
+point by source stepping, as every deck does, but at a false one: va of ft_iref at 7.68e7 V, nb at
+-0.84 V and pd at 2.71 V, against 0.316, 0.793 and 0.800 V in the other samples. The ring never
+started, and the transient stopped at 41.3 us with a time step too small in the NMOS whose gate
+is va. We reran the same deck with ngspice on its own. Under the sign-off's ``.spiceinit``
+(ngbehavior=hsa) it gave the same false point, and with reltol 1e-4 in place of the deck's 1e-5
+it found va at 0.315 V and ran at 33.158 kHz. Without the ``.spiceinit`` (no compatibility mode) it
+ran at 32.531 kHz from va at 0.316 V. Every other sample of both sigma rows, and every operating
+point of the ``make crossings`` run, has va between 0.21 and 0.39 V, or at 0 V where the supply
+ramps from zero. Sample 23 of the variant's own freq_sigma row is the same deck with the same
+draw, and ``signoff sim signoff/foyertimer_32k.toml osc --corner tt --samples 23`` on this commit
+failed there in the same way. The row and the goal of ``signoff/crossings.toml`` stay in, and both
+are listed in ``signoff/pending``.
+
+What missed on the 8 kHz schematic, and what was mended
+-------------------------------------------------------
+
+The first round ran on the 8 kHz schematic with estimated wire loads, before ft_ring was drawn.
 
 - The reference start missed 500 us at sf and 70 C (540 us at 1.98 V, 543 us at 1.62 V) and at ff,
   70 C, 1.98 V with res and cap high (572 us). After its boost the PMOS gate line of ft_iref
@@ -304,20 +449,26 @@ The first round ran on the schematic with estimated wire loads, before ft_ring w
   fall short of six sigma (3.31 %), so no centre could meet the coverage goal. The extraction
   slows the fast crossing more than the slow one, because the fixed wiring on n is a larger share
   of a low-corner MIM, and the smaller temperature compensation makes the ring follow the process
-  corner less. With the n capacitors re-centred on the extraction the reaches are 2.16 and
-  2.15 %, and the goal is met.
+  corner less. With the n capacitors re-centred on the extraction the reaches were 2.16 and
+  2.15 %, and the goal was met. The drawn macro needed the n capacitors 0.8 % shorter again
+  (Design failures, Trim coverage at the passive crossings, on the macro), which gives the
+  reaches above.
 - osc gave no figure at ff_rc_high and ff_rc_high_hot, because its 700 us window ended before the
   fifth rising edge near 6 kHz. The window is now 850 us.
 
 The configuration in CI
 -----------------------
 
-``signoff/crossings.toml`` is of kind models with the same ``[library]``, ``[[cell]]`` and
-``[spice]`` as ``signoff/foyertimer.toml``, and has rows of its own only.
+``signoff/crossings.toml`` is of kind models and lists both macros, each from its flat
+extraction, with the blocks of foyertimer.toml and foyertimer_32k.toml. It has rows of its own
+only. We kept a crossing as a row where its figure reached about four fifths of its limit or
+more, or where a goal needs it. Start-up stays furthest from its limits on both macros (at most
+1.02 ms to the first good period and 1.40 ms to settle, against 2 ms) and costs the most, so it
+has no row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 30 18 30
+   :widths: 24 30 16 30
 
    * - Row
      - Figure
@@ -343,6 +494,67 @@ The configuration in CI
      - char.temp_dev_pct
      - at most 8 %
      - sf_nominal
+   * - cross_32k_reach_low
+     - reach_32k.reach_low_pct
+     - at least 0 %
+     - ss_rc_low
+   * - cross_32k_reach_high
+     - reach_32k.reach_high_pct
+     - at least 0 %
+     - ff_rc_high
+   * - cross_32k_sigma
+     - osc_32k.freq_khz, sigma/mean of 30 samples
+     - at most 0.05
+     - tt
+   * - cross_32k_temp_dev
+     - char_32k.temp_dev_pct
+     - at most 8 %
+     - sf_nominal
+   * - cross_32k_supply_sens
+     - char_32k.supply_pct_per_v
+     - at most 3 %/V
+     - sf_nominal
 
-The goal cross_cover_pct is min(cross_reach_low, cross_reach_high) - 300 cross_sigma, at least 0.
-The tt corner serves the sigma row alone, because a goal sees only the figures of its own run.
+The goal cross_cover_pct is min(cross_reach_low, cross_reach_high) - 300 cross_sigma, and
+cross_32k_cover_pct is the same on the variant's rows, each at least 0. The tt corner serves the
+sigma rows alone, because a goal sees only the figures of its own run. The 32.768 kHz macro's
+temperature and supply rows take the same char run at sf_nominal, so the supply row costs
+nothing more. The reference rows are not repeated for the variant, whose ft_iref and ft_trim are
+the 8 kHz macro's with the same load.
+
+CPU time of each row's runs, from ``signoff sim signoff/crossings.toml BENCH --corner CORNER -j 1``
+on this commit, one call a line. Each includes signoff's own preparation of the netlists, about
+3 s a call, and the sigma rows are two samples' time scaled to 30.
+
+=============  ===============  ========  =================================
+Bench          Corner           CPU (s)   Rows
+=============  ===============  ========  =================================
+osc            tt, 30 samples   436       cross_sigma
+reach          ss_rc_low        40        cross_reach_low
+reach          ff_rc_high       31        cross_reach_high
+iref_start     sf_hot           4         cross_iref_start
+iref_start     sf_hot_1v62      4         cross_iref_start
+iref_start     ff_rc_high_hot   4         cross_iref_start
+char           sf_nominal       276       cross_temp_dev
+osc_32k        tt, 30 samples   470       cross_32k_sigma
+reach_32k      ss_rc_low        82        cross_32k_reach_low
+reach_32k      ff_rc_high       55        cross_32k_reach_high
+char_32k       sf_nominal       274       cross_32k_temp_dev, cross_32k_supply_sens
+=============  ===============  ========  =================================
+
+The rows cost about 1,680 s of CPU, of which the variant adds about 880 s, more than half of it
+in its sigma row. ``signoff run signoff/crossings.toml -j 2`` on this commit took 698 s wall and
+1,606 s CPU, with char at its default of three simulations at a time. It failed on
+cross_32k_sigma and cross_32k_cover_pct alone.
+
+What was not run
+----------------
+
+- iref_start and iref_loop on the 32.768 kHz macro, for the reason above.
+- char at the passive crossings and at the other temperature and supply crossings, since char
+  sweeps 0 to 70 C and 1.62 to 1.98 V itself from sf_nominal and fs_nominal.
+- The trim reach at crossings other than ss_rc_low and ff_rc_high, and start-up at the nine
+  crossings left out of its list.
+- Mismatch samples at any crossing. The sigma is taken at tt alone, as the specification states it.
+- The power, jitter, code_step and search_cosim benches at any crossing.
+- A whole ``signoff run`` of ``signoff/foyertimer.toml`` or ``signoff/foyertimer_32k.toml``.

@@ -428,8 +428,8 @@ stretch rows are met: power at 247.1 nW against 250 nW, and the jitter estimate 
 periodic noise analysis and its devices are silent in transient.
 
 Not checked by the sign-off: antenna and density rules on any cell. The crossings outside CI
-(``make crossings``) were last run before ft_iref, ft_trim and ft_schmitt were drawn, and those in
-``signoff/crossings.toml`` run on the macro. The fast Liberty view of the counter stops at 1.95 V,
+(``make crossings``) were last run on both macros' extractions, and those in
+``signoff/crossings.toml`` run on the macros. The fast Liberty view of the counter stops at 1.95 V,
 30 mV below the top supply.
 
 Curves

@@ -146,20 +146,24 @@ rather than its rise (counter_bench); the trim search's successive-approximation
 wrong side of the compare (search_bench); a via left out of leg 1's cascode gate (ft_ring's LVS);
 and the macro's trim0 and trim1 pins crossed (the macro's LVS).
 
-`signoff/crossings.toml` keeps the crossings that needed a row, all on the macro's extraction:
+`signoff/crossings.toml` keeps the crossings that needed a row, on each macro's extraction. The
+figures are from its run on the commit that added the 32.768 kHz rows:
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| Trim reach below 8 kHz at code 0 | at least 0 % | 2.07 % | ss, res and cap low, 1.8 V, 27 C |
-| Trim reach above 8 kHz at code 63 | at least 0 % | 2.00 % | ff, res and cap high, 1.8 V, 27 C |
-| Frequency sigma, 30 samples | at most 5 % | 0.60 % | tt |
-| Coverage of both crossings plus three sigma (goal) | at least 0 | 0.22 | |
-| Reference start from zero current | at most 500 us | 426 us | ff, res and cap high, 1.98 V, 70 C |
-| Deviation after trim | at most 8 % | 6.38 % | sf, 1.8 V, 27 C, swept |
+| Row | Limit | 8 kHz | 32.768 kHz | Corner |
+|---|---|---|---|---|
+| Trim reach below the target at code 0 | at least 0 % | 2.07 % | 3.57 % | ss, res and cap low, 1.8 V, 27 C |
+| Trim reach above the target at code 63 | at least 0 % | 2.00 % | 2.00 % | ff, res and cap high, 1.8 V, 27 C |
+| Frequency sigma, 30 samples | at most 5 % | 0.60 % | no value (sample 23 fails) | tt |
+| Coverage of both crossings plus three sigma (goal) | at least 0 | 0.21 | no value | |
+| Reference start from zero current | at most 500 us | 426 us | | ff, res and cap high, 1.98 V, 70 C |
+| Deviation after trim | at most 8 % | 6.39 % | 7.10 % | sf, 1.8 V, 27 C, swept |
+| Supply sensitivity after trim | at most 3 %/V | | 2.64 %/V | sf, 1.8 V, 27 C, swept |
 
-The other crossings were run once outside CI by `make crossings` before the macro was drawn,
-with ft_ring extracted and the other blocks as schematics, and the note on the crossings records
-each figure. They have not been rerun on the macro.
+Mismatch sample 23 of the 32.768 kHz macro's osc deck reaches a false operating point and gives
+no clock, so its sigma row and goal are listed in `signoff/pending`. The other crossings were run
+outside CI by `make crossings` on both macros' extractions, and the note on the crossings records
+each figure. The reference rows are not repeated for the 32.768 kHz macro, whose ft_iref and
+ft_trim are those of the 8 kHz macro.
 
 Every row of the specification and every own row of the trim search is met on the extracted
 macro. Both stretch rows are met, power by 2.9 nW. The only pending entry is the 32.768 kHz
@@ -230,7 +234,8 @@ solve none.
     benches/    plain ngspice decks: osc, power (total and by block), startup, iref_start,
                 iref_loop, jitter, code_step (a step between codes 0 and 63), reach (codes 0
                 and 63) and each block's own row (iref_current, trim_ratio, ring_period,
-                schmitt_thresholds); crossings_all.toml and
+                schmitt_thresholds); crossings_all.toml and crossings_all_32k.toml (one
+                for each macro, with the corners of crossings_corners.toml) and
                 trim_curve.toml, the configurations that make crossings and make trim_curve run
                 outside CI
     scripts/    char.py (the trim fit, the after-trim rows and the model's agreement),
