@@ -197,20 +197,21 @@ code 28 (24.6 to 41.8 kHz), and ft_ring_32k.toml the new ring's DRC, LVS, its fr
 9.8 nA and its flip time. The planted slip of the new ring (its trip device drawn at the 8 kHz
 length, L 4) is caught by its LVS.
 
-`signoff/crossings.toml` keeps the crossings that needed a row, all on the macro's extraction:
+`signoff/crossings.toml` keeps the crossings that needed a row, on each macro's extraction. The
+figures are from `make crossings` on both macros' final extractions:
 
-| Row | Limit | Figure | Corner |
-|---|---|---|---|
-| Trim reach below 8 kHz at code 0 | at least 0 % | 2.07 % | ss, res and cap low, 1.8 V, 27 C |
-| Trim reach above 8 kHz at code 63 | at least 0 % | 2.00 % | ff, res and cap high, 1.8 V, 27 C |
-| Frequency sigma, 30 samples | at most 5 % | 0.60 % | tt |
-| Coverage of both crossings plus three sigma (goal) | at least 0 | 0.22 | |
-| Reference start from zero current | at most 500 us | 426 us | ff, res and cap high, 1.98 V, 70 C |
-| Deviation after trim | at most 8 % | 6.38 % | sf, 1.8 V, 27 C, swept |
+| Row | Limit | 8 kHz | 32.768 kHz | Corner |
+|---|---|---|---|---|
+| Trim reach below the target at code 0 | at least 0 % | 2.07 % | 3.11 % | ss, res and cap low, 1.8 V, 27 C |
+| Trim reach above the target at code 63 | at least 0 % | 2.00 % | 2.51 % | ff, res and cap high, 1.8 V, 27 C |
+| Frequency sigma, 30 samples | at most 5 % | 0.60 % | 0.58 % | tt |
+| Coverage of both crossings plus three sigma (goal) | at least 0 | 0.21 | 0.78 | |
+| Reference start from zero current | at most 500 us | 426 us | | ff, res and cap high, 1.98 V, 70 C |
+| Deviation after trim | at most 8 % | 6.39 % | 7.21 % | sf, 1.8 V, 27 C, swept |
 
-The other crossings were run once outside CI by `make crossings` before the macro was drawn,
-with ft_ring extracted and the other blocks as schematics, and the note on the crossings records
-each figure. They have not been rerun on the macro.
+The other crossings were run outside CI by `make crossings` on both macros' extractions, and the
+note on the crossings records each figure. The reference rows are not repeated for the 32.768 kHz
+macro, whose ft_iref and ft_trim are those of the 8 kHz macro.
 
 Every row of the specification and every own row of the trim search is met on both extracted
 macros. Both stretch rows of the 8 kHz macro are met, power by 2.9 nW. Of the 32.768 kHz macro's,
@@ -284,7 +285,8 @@ solve none.
                 iref_loop, jitter, code_step (a step between codes 0 and 63), reach (codes 0
                 and 63) and each block's own row (iref_current, trim_ratio, ring_period,
                 schmitt_thresholds), and the same decks for foyertimer_32k named *_32k.sp;
-                crossings_all.toml and
+                crossings_all.toml and crossings_all_32k.toml (one for each macro, with the
+                corners of crossings_corners.toml) and
                 trim_curve.toml, the configurations that make crossings and make trim_curve run
                 outside CI
     scripts/    char.py (the trim fit, the after-trim rows and the model's agreement),
