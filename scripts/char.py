@@ -45,8 +45,10 @@ ICARUS_TIMEOUT_S = 60
 # One maximum step for every period run, so that the fit points carry the same step error.
 # The period moves 0.2 % between 200 and 25 ns, and halving 25 ns moves it by 0.004 %
 # (doc, Maximum time step of the period runs). At another target the step keeps its share of the
-# period.
+# period, but no less than half of 25 ns: at 32.768 kHz, 12.5 ns is the share of 51 ns at 8 kHz
+# (about 0.04 % on the period, alike at every fit point) and halves the cost of 6.1 ns.
 PERIOD_STEP_US = 0.025
+STEP_SHARE_FLOOR = 0.5
 
 # START STATE
 # Stage 0 on, stage 1 in reset, stage 2 charging from zero. The macro's extraction is flat, so an
@@ -244,7 +246,7 @@ class Bench:
         self.macro = macro
         self.target_khz = target_khz
         self.target_us = 1000.0 / target_khz
-        self.step_us = PERIOD_STEP_US * self.target_us / (1000.0 / TARGET_KHZ)
+        self.step_us = PERIOD_STEP_US * max(self.target_us / (1000.0 / TARGET_KHZ), STEP_SHARE_FLOOR)
         self.periods = {}
 
     def preamble(self, title, code, vdd, temp):

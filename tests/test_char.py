@@ -372,7 +372,7 @@ def test_bench_takes_the_macro_and_its_target(tmp_path):
     assert (eight.macro, eight.target_us, eight.step_us) == ("foyertimer", pytest.approx(125.0), pytest.approx(0.025))
     variant = bench_for(tmp_path, "foyertimer_32k", 32.768)
     assert variant.target_us == pytest.approx(30.5176, rel=1e-5)
-    assert variant.step_us == pytest.approx(0.025 * 30.5176 / 125.0, rel=1e-5)
+    assert variant.step_us == pytest.approx(0.0125, rel=1e-5)
     deck = variant.period_deck("p", 28, 1.8, 27, 80.0, variant.step_us)
     assert "xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 clk foyertimer_32k\n" in deck
     assert "clk foyertimer\n" in eight.period_deck("p", 28, 1.8, 27, 300.0, eight.step_us)
