@@ -164,22 +164,22 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - X, M
    * - Frequency after trim, 1.8 V, 27 C
      - 7.984
-     - 8.015
-     - 8.015
+     - 8.013
+     - 8.013
      - kHz
      - 7.88 to 8.12
      - X
    * - Supply sensitivity after trim, 1.62 to 1.98 V
-     - 0.55
-     - 0.77
-     - 1.07
+     - 0.50
+     - 0.82
+     - 1.02
      - %/V
      - at most 3
      - X
    * - Deviation after trim over 0 to 70 C and 1.62 to 1.98 V
      - 2.48
-     - 3.30
-     - 3.84
+     - 3.28
+     - 3.83
      - %
      - at most 8
      - X
@@ -191,29 +191,29 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - at least 0
      - X
    * - Trim reach above 8 kHz at code 63
-     - 5.60
+     - 5.59
      - 32.0
      - 69.4
      - %
      - at least 0
      - X
    * - Trim coverage of the corners plus three sigma (goal)
-     - 3.21
+     - 3.20
      -
      -
      - %
      - at least 0
      - X
    * - Output transition, 10 to 90 %, at the load
-     - 0.089
+     - 0.090
      - 0.107
-     - 0.143
+     - 0.145
      - ns
      - at most 1.5
      - X
    * - Supply power, 1.8 V, 27 C
      -
-     - 247.1
+     - 247.0
      -
      - nW
      - at most 500 (stretch 250)
@@ -269,29 +269,29 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      - X
    * - Model period error at the trim point
      - 0.002
-     - 0.020
-     - 0.020
+     - 0.049
+     - 0.049
      - %
      - at most 0.3
      - M
    * - Model period error away from the trim point
-     - 0.023
-     - 0.053
-     - 0.053
+     - 0.020
+     - 0.103
+     - 0.103
      - %
      - at most 2
      - M
    * - Model period error at code 0 (not judged)
      - 0.000
-     - 0.330
-     - 1.206
+     - 0.408
+     - 1.339
      - %
      -
      - M
    * - Model period error at code 63 (not judged)
-     - 0.062
-     - 0.498
-     - 1.805
+     - 0.024
+     - 0.364
+     - 1.794
      - %
      -
      - M
@@ -354,13 +354,14 @@ The counter bench's checks and the trim search's two rows come from runs at comm
 in the sections Wake counter and Trim, because the model and the settling changed after the CI run
 below. The counter's flow gave the same figures with its 12.5 us clock.
 
-All other figures are from the clean-clone CI run (``.ci/run``) of commit aa9f8f3, which took 21.6
-minutes on 8 cores. Every configuration ended SIGNOFF PASS: ``signoff/foyertimer.toml`` (the rows
-above, the trim search's own rows and the five planted faults), ``signoff/foyertimer_macro.toml`` (DRC, flat LVS, the LEF,
-the macro's area of 43,143 um2 against 45,000, and the macro at code 28 at 8.02, 6.36 and 9.83
-kHz at tt, ss_cold and ff_hot), the four blocks' own configurations (DRC, LVS and one row each,
-listed in the README) and ``signoff/crossings.toml`` (the crossings of process and passives
-listed in the README).
+All other figures are from the clean-clone CI run (``.ci/run``) of commit 7b92b1a, which took
+25.9 minutes on 8 cores. Every configuration ended SIGNOFF PASS: ``signoff/foyertimer.toml``
+(the rows above, the trim search's own rows and the six planted faults),
+``signoff/foyertimer_32k.toml`` (section foyertimer_32k), each macro's own configuration (DRC,
+flat LVS, the LEF, the area of 43,143 um2, and the macro at code 28 at 8.02, 6.35 and 9.84 kHz, or
+32.79, 26.23 and 39.49 kHz, at tt, ss_cold and ff_hot), the five blocks' own configurations (DRC,
+LVS and their rows, listed in the README) and ``signoff/crossings.toml`` (the crossings of process
+and passives listed in the README).
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -378,10 +379,10 @@ Reference (ft_iref)        54.1      Its two core branches, and the trim mirror'
                                      current, which ft_iref sources
 Trim mirror (ft_trim)      0.003     Sinks current only, so its output branch is paid in
                                      ft_ring's figure
-Ring (ft_ring)             188.3     The three legs and the MIM capacitors' recharge
-Restorer (ft_schmitt)      5.0       Schmitt trigger and its buffer
-Sum of the blocks          247.4
-Macro (X)                  247.1     The blocks' sum lies within 0.13 % of it (own row
+Ring (ft_ring)             188.2     The three legs and the MIM capacitors' recharge
+Restorer (ft_schmitt)      4.9       Schmitt trigger and its buffer
+Sum of the blocks          247.1
+Macro (X)                  247.0     The blocks' sum lies within 0.05 % of it (own row
                                      power_blocks, at most 1 %)
 =========================  ========  =====================================================
 
@@ -449,9 +450,8 @@ the 8 kHz macro's floor plan with the smaller ring, and ``make layout`` and ``ma
 .. image:: foyertimer_32k_layout.png
    :width: 60%
 
-The figures below come from ``signoff run signoff/foyertimer_32k.toml`` on commit e39be56, whose
-circuit and benches are those of the CI run named at the end of the section Characteristics. Every
-row is met, and the sources are those of the 8 kHz table (X, M, C). The after-trim rows are taken
+The figures below come from the same clean-clone CI run of commit 7b92b1a as the section
+Characteristics. Every row is met, and the sources are those of the 8 kHz table (X, M, C). The after-trim rows are taken
 at 1.8 V and 27 C at each process corner with the code that the fit chooses there (28 at tt, 55 at
 ss_cold and 5 at ff_hot), and sweep 1.62 to 1.98 V and 0 to 70 C at that code.
 
@@ -488,58 +488,58 @@ ss_cold and 5 at ff_hot), and sweep 1.62 to 1.98 V and 0 to 70 C at that code.
      - at most 5
      - X
    * - Frequency after trim
-     - 32.770
-     - 32.770
-     - 32.855
+     - 32.782
+     - 32.782
+     - 32.865
      - kHz
      - 32.276 to 33.260
      - X
    * - Supply sensitivity after trim
-     - 0.54
-     - 0.78
-     - 1.14
+     - 0.47
+     - 0.83
+     - 1.20
      - %/V
      - at most 3
      - X
    * - Deviation after trim over 0 to 70 C and supply
-     - 3.13
-     - 4.04
-     - 4.81
+     - 3.12
+     - 4.05
+     - 4.82
      - %
      - at most 8
      - X
    * - Trim reach below 32.768 kHz at code 0
-     - 5.97
-     - 26.29
-     - 40.81
+     - 5.95
+     - 26.27
+     - 40.79
      - %
      - at least 0
      - X
    * - Trim reach above 32.768 kHz at code 63
-     - 6.09
-     - 31.86
-     - 67.89
+     - 6.12
+     - 31.93
+     - 67.95
      - %
      - at least 0
      - X
    * - Trim coverage of the corners plus three sigma (goal)
      -
-     - 4.24
+     - 4.22
      -
      -
      - at least 0
      - X
    * - Model period against transistors at the trim point
-     - 0.0004
-     - 0.034
-     - 0.034
+     - 0.001
+     - 0.038
+     - 0.038
      - %
      - at most 0.3
      - M
    * - Model period against transistors, 1.62 or 1.98 V with 0 or 70 C
-     - 0.046
-     - 0.046
-     - 0.068
+     - 0.050
+     - 0.050
+     - 0.072
      - %
      - at most 2
      - M
@@ -638,10 +638,10 @@ specification at their own frequency.
 Pending and unmet
 -----------------
 
-No row of the specification or of the trim search is unmet on the extracted macro. The only
-pending entry is the 32.768 kHz variant, which is not built yet. Both
-stretch rows are met: power at 247.1 nW against 250 nW, and the jitter estimate at 0.057 % against
-0.1 %. The jitter is an estimate from .noise with one stage held charging, because ngspice has no
+No row of the specification or of the trim search is unmet on either extracted macro, and
+nothing is pending. Both stretch rows of foyertimer are met: power at 247.0 nW against 250 nW,
+and the jitter estimate at 0.057 % against 0.1 %. Of foyertimer_32k's, the jitter estimate is met
+at 0.079 % and the power stretch is missed at 285.3 nW (section foyertimer_32k). The jitter is an estimate from .noise with one stage held charging, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
 Not checked by the sign-off: antenna and density rules on any cell. The crossings outside CI

@@ -65,8 +65,8 @@ The wake counter's ports and its handshake, and the model's, are in the datashee
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit aa9f8f3 on 2026-12-25, which
-took 21.6 minutes on 8 cores and runs `signoff run` on each configuration. Every transistor row
+The figures below come from `.ci/run` on a clean clone of commit 7b92b1a on 2026-12-25, which
+took 25.9 minutes on 8 cores and runs `signoff run` on each configuration. Every transistor row
 runs on the macro's flat C-only extraction (X), in the project's netlist of
 `scripts/pex_netlist.py`. The reference start and loop rows run ft_iref with ft_trim as its load,
 each from its own extraction. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and
@@ -132,13 +132,12 @@ between codes 0 and 63 and counts 4 periods from the first rising edge 1 ms afte
 | Derate applied by the flow | at least 5 % | 5.000 % | | |
 | Flow router violations | 0 | 0 | | |
 
-The macros' own configurations and the blocks' own rows, all on their extractions (the flip rows
-and every foyertimer_32k figure from the runs named above and below, the others from the CI run):
+The macros' own configurations and the blocks' own rows, all on their extractions:
 
 | Configuration | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | foyertimer_macro | Area of the bounding box | at most 45,000 um2 | 43,143 um2 | | |
-| foyertimer_macro | Macro alone at code 28, untrimmed | 6.0 to 10.3 kHz | 8.019 | 6.356 | 9.833 |
+| foyertimer_macro | Macro alone at code 28, untrimmed | 6.0 to 10.3 kHz | 8.019 | 6.355 | 9.837 |
 | ft_iref | Reference current into ft_trim at code 28 | 9.0 to 10.5 nA | 9.886 | 9.420 | 9.448 |
 | ft_trim | Mirror ratio at code 0 | 0.665 to 0.74 | 0.7031 | 0.7025 | 0.7043 |
 | ft_trim | Mirror ratio at code 63 | 1.265 to 1.405 | 1.3369 | 1.3357 | 1.3380 |
@@ -165,7 +164,7 @@ crossed (each macro's LVS).
 
 The 32.768 kHz macro's rows in `signoff/foyertimer_32k.toml`, from the locked
 `signoff/foyertimer_32k.limits.toml` and the project's own, all on its flat extraction, from
-`signoff run signoff/foyertimer_32k.toml` on commit e39be56 (SIGNOFF PASS). The fit chose code 28
+the same CI run (SIGNOFF PASS). The fit chose code 28
 at tt, 55 at ss_cold and 5 at ff_hot.
 
 | Row | Limit | tt | Worst | Where |
@@ -173,14 +172,14 @@ at tt, 55 at ss_cold and 5 at ff_hot.
 | Frequency before trim, code 28 | 31.13 to 34.41 kHz | 32.786 kHz | 32.786 kHz | tt |
 | Output edge, 10 to 90 %, at the load | at most 1.5 ns | 0.096 ns | 0.131 ns | ss_cold |
 | Frequency sigma before trim, 30 mismatch samples | at most 5 % | 0.58 % | 0.58 % | tt |
-| Frequency after trim, model's fit and code | 32.276 to 33.260 kHz | 32.770 kHz | 32.855 kHz | ss_cold |
-| Supply sensitivity after trim | at most 3 %/V | 0.78 %/V | 1.14 %/V | ss_cold |
-| Deviation after trim over 0 to 70 C and supply | at most 8 % | 4.04 % | 4.81 % | ff_hot |
-| Trim reach below 32.768 kHz at code 0 | at least 0 % | 26.3 % | 5.97 % | ff_hot |
-| Trim reach above 32.768 kHz at code 63 | at least 0 % | 31.9 % | 6.09 % | ss_cold |
-| Trim coverage of corners plus three sigma (goal) | at least 0 | | 4.24 | all |
-| Model period against transistors at the trim point | at most 0.3 % | 0.034 % | 0.034 % | tt |
-| Model period against transistors, 1.62 or 1.98 V with 0 or 70 C | at most 2 % | 0.046 % | 0.068 % | ff_hot |
+| Frequency after trim, model's fit and code | 32.276 to 33.260 kHz | 32.782 kHz | 32.865 kHz | ss_cold |
+| Supply sensitivity after trim | at most 3 %/V | 0.83 %/V | 1.20 %/V | ss_cold |
+| Deviation after trim over 0 to 70 C and supply | at most 8 % | 4.05 % | 4.82 % | ff_hot |
+| Trim reach below 32.768 kHz at code 0 | at least 0 % | 26.3 % | 5.95 % | ff_hot |
+| Trim reach above 32.768 kHz at code 63 | at least 0 % | 31.9 % | 6.12 % | ss_cold |
+| Trim coverage of corners plus three sigma (goal) | at least 0 | | 4.22 | all |
+| Model period against transistors at the trim point | at most 0.3 % | 0.038 % | 0.038 % | tt |
+| Model period against transistors, 1.62 or 1.98 V with 0 or 70 C | at most 2 % | 0.050 % | 0.072 % | ss_cold |
 | Total supply power | at most 500 nW (stretch 250) | 285.3 nW | 285.3 nW | tt |
 | Blocks' power against the macro's (own row) | at most 1 % | 0.21 % | 0.21 % | tt |
 | Start-up from a 100 us supply ramp | at most 2 ms | 0.582 ms | 0.625 ms | ff_hot |
@@ -198,7 +197,7 @@ code 28 (24.6 to 41.8 kHz), and ft_ring_32k.toml the new ring's DRC, LVS, its fr
 length, L 4) is caught by its LVS.
 
 `signoff/crossings.toml` keeps the crossings that needed a row, on each macro's extraction. The
-figures are from `make crossings` on both macros' final extractions:
+figures are from the same CI run:
 
 | Row | Limit | 8 kHz | 32.768 kHz | Corner |
 |---|---|---|---|---|
@@ -207,7 +206,7 @@ figures are from `make crossings` on both macros' final extractions:
 | Frequency sigma, 30 samples | at most 5 % | 0.60 % | 0.58 % | tt |
 | Coverage of both crossings plus three sigma (goal) | at least 0 | 0.21 | 0.78 | |
 | Reference start from zero current | at most 500 us | 426 us | | ff, res and cap high, 1.98 V, 70 C |
-| Deviation after trim | at most 8 % | 6.39 % | 7.21 % | sf, 1.8 V, 27 C, swept |
+| Deviation after trim | at most 8 % | 6.39 % | 7.23 % | sf, 1.8 V, 27 C, swept |
 
 The other crossings were run outside CI by `make crossings` on both macros' extractions, and the
 note on the crossings records each figure. The reference rows are not repeated for the 32.768 kHz
@@ -225,7 +224,7 @@ Two commands do everything on a fresh machine:
     make typical      # the macro at the typical corner: prints freq_khz, edge_ns and total_nw
     bash .ci/run      # installs what it needs, builds, runs the tests and the whole sign-off
 
-`.ci/run` took about 22 minutes on 8 cores.
+`.ci/run` took 25.9 minutes on 8 cores. It prints each configuration's wall time.
 
 `make test` runs the project's own tests alone (pytest; it reads the extractions, so `make layout
 extract lef` comes first), and `make signoff` the sign-off alone. `make layout_png` draws the
