@@ -145,8 +145,9 @@ to 45 % between 0 and 70 C, so temperature is what sets it.
 Reference
 ---------
 
-``iref_start`` (settling to within 5 % from the zero-current state, at most 500 us) and
-``iref_loop`` (phase margin, at least 45 deg), on ft_iref and ft_trim as both macros take them.
+``iref_start`` (settling to within 5 % from the zero-current state with the start-up timer
+discharged, at most 500 us) and ``iref_loop`` (phase margin, at least 45 deg), on ft_iref and
+ft_trim as both macros take them.
 The current is the settled output of iref_start.
 
 .. list-table::

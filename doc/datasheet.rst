@@ -239,7 +239,7 @@ ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The after-trim rows are
      -
      - 0.95 to 1.05
      - X
-   * - Reference start from zero current, to 95 %
+   * - Reference start from zero current, start-up timer discharged, to 95 %
      - 284
      - 285
      - 330
@@ -824,6 +824,9 @@ Start-up and settling
 ---------------------
 
 From a 100 us supply ramp, ft_iref boosts its mirror gate lines until its current is established.
+The boost fires only while its timer capacitor is discharged, as after a supply ramp from 0 V.
+From zero current with the timer still charged, the reference fails to start within 500 us and
+waits until the timer has leaked below the inverter's threshold.
 The ring starts from every node at zero, and leaves that symmetric state because stage 0's
 capacitor is 4 % smaller than the others. Full-swing oscillation is reached within 0.80 ms at every
 corner. The bias lines then settle for about another 0.2 ms, and the first periods run short. Every

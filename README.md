@@ -92,7 +92,7 @@ are 28 at tt, 55 at ss_cold and 4 at ff_hot.
 | Start-up from a 100 us supply ramp | at most 2 ms | 0.715 ms | 0.798 ms | ss_cold |
 | Time until every period is within 0.1 % (own row) | at most 2 ms | 0.964 ms | 0.964 ms | tt |
 | Settled period over a one-stage-on start (own row) | 0.95 to 1.05 | 1.000 | 1.000 | all |
-| Reference start from zero current, to 95 % | at most 500 us | 285 us | 330 us | ff_hot |
+| Reference start from zero current, start-up timer discharged, to 95 % | at most 500 us | 285 us | 330 us | ff_hot |
 | Reference loop phase margin | at least 45 deg | 73.8 deg | 73.8 deg | ss_cold |
 | Thyristor PMOS leakage into n, 70 C, 1.98 V (own row) | at most 0.5 % of Ileg | 2.1e-5 % | 4.1e-5 % | ff_hot |
 | Period jitter, rms, estimate from .noise (stretch) | at most 0.1 % | 0.057 % | 0.057 % | tt |
@@ -205,7 +205,7 @@ figures are from the same CI run:
 | Trim reach above the target at code 63 | at least 0 % | 2.00 % | 2.51 % | ff, res and cap high, 1.8 V, 27 C |
 | Frequency sigma, 30 samples | at most 5 % | 0.60 % | 0.58 % | tt |
 | Coverage of both crossings plus three sigma (goal) | at least 0 | 0.21 | 0.78 | |
-| Reference start from zero current | at most 500 us | 426 us | | ff, res and cap high, 1.98 V, 70 C |
+| Reference start from zero current, start-up timer discharged, to 95 % | at most 500 us | 426 us | | ff, res and cap high, 1.98 V, 70 C |
 | Deviation after trim | at most 8 % | 6.39 % | 7.23 % | sf, 1.8 V, 27 C, swept |
 
 The other crossings were run outside CI by `make crossings` on both macros' extractions, and the
